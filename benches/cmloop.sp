@@ -1,0 +1,34 @@
+* godfia cmloop: loop filter started off balance, reservoir midpoint read each cycle
+.include $ROOT/circuits/fia_core.spice
+.include $ROOT/circuits/tg_switch.spice
+.include $ROOT/circuits/boot_switch.spice
+.include $ROOT/circuits/phase_gen.spice
+.include $ROOT/circuits/cm_detector.spice
+.include $ROOT/circuits/gate_bias.spice
+.include $ROOT/circuits/godfia.spice
+.include $ROOT/benches/sar_load.spice
+
+.param vin_amp=0 vin_f=1meg vin_stop=1 vin_cm={vdd/2}
+.param rip_amp=0 rip_f=1meg rip_start=1 vdd_start={vdd} t_ramp=1n
+.param vctl_start=0.2
+.include $ROOT/benches/harness.spice
+
+* maximum gain
+vg g_s 0 {vdd}
+rg1 g_s g1 1k
+rg2 g_s g2 1k
+rg3 g_s g3 1k
+rg4 g_s g4 1k
+
+xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+.ic v(xdut.vctl)={vctl_start}
+
+.option method=gear reltol=1e-4
+.control
+save v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl)
+tran 0.1n 2.01u
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl)
+.endc
+.end

@@ -1,0 +1,32 @@
+* godfia function: power-up, then a 10 mV 1 MHz tone at maximum gain
+.include $ROOT/circuits/fia_core.spice
+.include $ROOT/circuits/tg_switch.spice
+.include $ROOT/circuits/boot_switch.spice
+.include $ROOT/circuits/phase_gen.spice
+.include $ROOT/circuits/cm_detector.spice
+.include $ROOT/circuits/gate_bias.spice
+.include $ROOT/circuits/godfia.spice
+.include $ROOT/benches/sar_load.spice
+
+.param vin_amp=10m vin_f=1meg vin_stop=1 vin_cm={vdd/2}
+.param rip_amp=0 rip_f=1meg rip_start=1 vdd_start=0 t_ramp=250n
+.include $ROOT/benches/harness.spice
+
+* maximum gain
+vg1 g1_s 0 pwl(0 0 250n {vdd})
+rg1 g1_s g1 1k
+rg2 g1_s g2 1k
+rg3 g1_s g3 1k
+rg4 g1_s g4 1k
+
+xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+
+.option method=gear reltol=1e-4
+.control
+save v(sarp) v(sarn) v(vcm) v(vdd) v(inp) v(inn)
+tran 0.1n 3.77u uic
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(sarp) v(sarn) v(vcm) v(vdd)
+.endc
+.end

@@ -1,0 +1,47 @@
+* godfia se_psrr: amplifier and plain inverter peer on one rippling rail
+.include $ROOT/circuits/fia_core.spice
+.include $ROOT/circuits/tg_switch.spice
+.include $ROOT/circuits/boot_switch.spice
+.include $ROOT/circuits/phase_gen.spice
+.include $ROOT/circuits/cm_detector.spice
+.include $ROOT/circuits/gate_bias.spice
+.include $ROOT/circuits/godfia.spice
+.include $ROOT/benches/sar_load.spice
+.include $ROOT/benches/peer.spice
+
+.param vin_amp=10m vin_f=1meg vin_stop=1.5u vin_cm={vdd/2}
+.param rip_amp=20m rip_f=1meg rip_start=1.5u vdd_start={vdd} t_ramp=1n
+.param peer_fingers=8
+.include $ROOT/benches/harness.spice
+
+* maximum gain
+vg g_s 0 {vdd}
+rg1 g_s g1 1k
+rg2 g_s g2 1k
+rg3 g_s g3 1k
+rg4 g_s g4 1k
+
+* separate supply branches to compare the average currents
+vifia vdd vdd_fia 0
+vipeer vdd vdd_peer 0
+xdut vdd_fia 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+
+* peer from the same sources into its own SAR network
+rpinp inp_s peer_inp 500
+rpinn inn_s peer_inn 500
+xpeer peer_inp peer_inn peer_outp peer_outn vdd_peer 0 peer nf={peer_fingers}
+xpsar peer_outp peer_outn peer_sarp peer_sarn smp smpb rst rstb vcm vdd 0 sar_load
+
+.option method=gear reltol=1e-4
+.control
+save v(sarp) v(sarn) v(peer_sarp) v(peer_sarn) v(vdd) v(inp) v(inn) i(vifia) i(vipeer)
+tran 0.1n 3.63u
+meas tran i_fia avg i(vifia) from=0.5u to=1.5u
+meas tran i_peer avg i(vipeer) from=0.5u to=1.5u
+let peer_current_ratio = i_peer/i_fia
+print peer_current_ratio
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(sarp) v(sarn) v(peer_sarp) v(peer_sarn) v(inp) v(inn) v(vdd)
+.endc
+.end

@@ -1,0 +1,58 @@
+* godfia top level
+.subckt godfia vdd vss clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm
+
+* phases and bias
+xphase clk phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb vdd vss phase_gen
+xbias vctl vbn vbp vcm vdd vss gate_bias
+
+* core and common-mode detector
+xcore vdd vss xp xn outp outn gpa gna gpb gnb srct srcb ctop cbot g1 g2 g3 g4 fia_core
+xdet outp outn vctl vbp phi1 phi1b phi2 phi2b vdd vss cm_detector
+
+* reservoir recharge to the rails in phi1
+xs1t ctop vdd phi1 phi1b vdd vss tg_switch wn=0.15u wp=4u
+xs1b cbot vss phi1 phi1b vdd vss tg_switch wn=2u wp=0.15u
+
+* reservoir onto the inverter sources in phi2
+xs2t ctop srct phi2 phi2b vdd vss tg_switch wn=0.15u wp=8u
+xs2b cbot srcb phi2 phi2b vdd vss tg_switch wn=4u wp=0.15u
+
+* output reset to vcm
+xrstp outp vcm phi1 phi1b vdd vss tg_switch wn=2u wp=4u
+xrstn outn vcm phi1 phi1b vdd vss tg_switch wn=2u wp=4u
+
+* gate reset to the replica bias, released early
+xgrpa gpa vbp phi1e phi1eb vdd vss tg_switch wn=1u wp=4u
+xgrna gna vbn phi1e phi1eb vdd vss tg_switch wn=4u wp=1u
+xgrpb gpb vbp phi1e phi1eb vdd vss tg_switch wn=1u wp=4u
+xgrnb gnb vbn phi1e phi1eb vdd vss tg_switch wn=4u wp=1u
+
+* input track and input short
+xtrp inp xp phi1 phi1b vdd vss boot_switch
+xtrn inn xn phi1 phi1b vdd vss boot_switch
+xsh xp xn phi2 phi2b vdd vss boot_switch
+
+* estimated wire loads
+xcwctop ctop vss cparasitic c=20f
+xcwcbot cbot vss cparasitic c=20f
+xcwsrct srct vss cparasitic c=15f
+xcwsrcb srcb vss cparasitic c=15f
+xcwoutp outp vss cparasitic c=20f
+xcwoutn outn vss cparasitic c=20f
+xcwgpa gpa vss cparasitic c=10f
+xcwgna gna vss cparasitic c=10f
+xcwgpb gpb vss cparasitic c=10f
+xcwgnb gnb vss cparasitic c=10f
+xcwxp xp vss cparasitic c=20f
+xcwxn xn vss cparasitic c=20f
+xcwvctl vctl vss cparasitic c=5f
+xcwvbn vbn vss cparasitic c=20f
+xcwvbp vbp vss cparasitic c=20f
+xcwvcm vcm vss cparasitic c=20f
+xcwphi1 phi1 vss cparasitic c=30f
+xcwphi1b phi1b vss cparasitic c=30f
+xcwphi1e phi1e vss cparasitic c=30f
+xcwphi1eb phi1eb vss cparasitic c=30f
+xcwphi2 phi2 vss cparasitic c=30f
+xcwphi2b phi2b vss cparasitic c=30f
+.ends godfia

@@ -1,0 +1,223 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 -400 0 0 {name=p1 lab=vctl}
+C {opin.sym} -200 -360 0 0 {name=p2 lab=vbn}
+C {opin.sym} -200 -320 0 0 {name=p3 lab=vbp}
+C {opin.sym} -200 -280 0 0 {name=p4 lab=vcm}
+C {iopin.sym} -200 -240 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 -200 0 0 {name=p6 lab=vss}
+T {beta-multiplier reference} -60 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=1u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.43p ad=2.43p ps=17.86u pd=17.86u}
+C {lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -20 0 0 0 {name=l16 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 0 0 1 {name=l17 sig_type=std_logic lab=vdd}
+T {12 x 1u/1u, 0.25 uA a finger} -60 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MP2 l=1u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.43p ad=2.43p ps=17.86u pd=17.86u}
+C {lab_pin.sym} 270 -30 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 270 30 0 1 {name=l21 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 230 0 0 0 {name=l22 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 270 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
+T {matches MP1} 190 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN1 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.91p ad=0.91p ps=6.82u pd=6.82u}
+C {lab_pin.sym} 20 220 0 1 {name=l26 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 20 280 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 250 0 0 {name=l28 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 20 250 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {4 x 1u/1u, 0.75 uA a finger} -60 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 250 0 0 {name=MN2 l=1u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.19p ad=3.19p ps=23.38u pd=23.38u}
+C {lab_pin.sym} 270 220 0 1 {name=l32 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 270 280 0 1 {name=l33 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 230 250 0 0 {name=l34 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 270 250 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {K = 4 against MN1} 190 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 270 450 0 0 {name=R1 w=1u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 270 420 0 0 {name=l38 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 270 480 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {22 kohm sets Iref near 3 uA at tt} 210 495 0 0 0.2 0.2 {}
+T {start-up} 540 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MS1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 620 -30 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 30 0 1 {name=l44 sig_type=std_logic lab=start}
+C {lab_pin.sym} 580 0 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=l46 sig_type=std_logic lab=vdd}
+T {weak pull-up, about 0.15 uA} 540 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MS2 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.91p ad=0.91p ps=6.82u pd=6.82u}
+C {lab_pin.sym} 620 220 0 1 {name=l49 sig_type=std_logic lab=start}
+C {lab_pin.sym} 620 280 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 250 0 0 {name=l51 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 620 250 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {copies MN1, pulls start low} 540 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 250 0 0 {name=MS3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 870 220 0 1 {name=l55 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 870 280 0 1 {name=l56 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 830 250 0 0 {name=l57 sig_type=std_logic lab=start}
+C {lab_pin.sym} 870 250 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {kicks the mirror when start is high} 790 295 0 0 0.2 0.2 {}
+T {fixed shares and steering tail} 1090 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 0 0 0 {name=MP3 l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.72p ad=0.72p ps=5.44u pd=5.44u}
+C {lab_pin.sym} 1170 -30 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1170 30 0 1 {name=l63 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1130 0 0 0 {name=l64 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1170 0 0 1 {name=l65 sig_type=std_logic lab=vdd}
+T {Iref/4 into the nmos replica} 1090 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP4 l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.53p ad=0.53p ps=4.06u pd=4.06u}
+C {lab_pin.sym} 1420 -30 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 30 0 1 {name=l69 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1380 0 0 0 {name=l70 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1420 0 0 1 {name=l71 sig_type=std_logic lab=vdd}
+T {Iref/6 tail} 1340 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 250 0 0 {name=MN3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1170 220 0 1 {name=l74 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1170 280 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1130 250 0 0 {name=l76 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1170 250 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {Iref/4 out of the pmos replica} 1090 295 0 0 0.2 0.2 {}
+T {steering pair against the divider tap} 1640 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MP5 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.91p ad=0.91p ps=6.82u pd=6.82u}
+C {lab_pin.sym} 1720 -30 0 1 {name=l81 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1720 30 0 1 {name=l82 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1680 0 0 0 {name=l83 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 1720 0 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {wide and long, weak inversion} 1640 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MP6 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.91p ad=0.91p ps=6.82u pd=6.82u}
+C {lab_pin.sym} 1970 -30 0 1 {name=l87 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1970 30 0 1 {name=l88 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1930 0 0 0 {name=l89 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1970 0 0 1 {name=l90 sig_type=std_logic lab=vdd}
+T {matches MP5} 1890 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 250 0 0 {name=MN4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1720 220 0 1 {name=l93 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1720 280 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 250 0 0 {name=l95 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1720 250 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {1:1 mirror of the vctl side} 1640 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 250 0 0 {name=MN5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1970 220 0 1 {name=l99 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1970 280 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1930 250 0 0 {name=l101 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1970 250 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {matches MN4} 1890 295 0 0 0.2 0.2 {}
+T {core replicas} 2190 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 0 0 0 {name=MP7 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2270 -30 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2270 30 0 1 {name=l107 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2230 0 0 0 {name=l108 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2270 0 0 1 {name=l109 sig_type=std_logic lab=vdd}
+T {one core pmos unit} 2190 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 250 0 0 {name=MN6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2270 220 0 1 {name=l112 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2270 280 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2230 250 0 0 {name=l114 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2270 250 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {one core nmos unit} 2190 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2550 0 0 0 {name=C1 model=cap_cmim w=39u l=39u m=1 spiceprefix=X}
+C {lab_pin.sym} 2550 -30 0 0 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2550 30 0 0 {name=l119 sig_type=std_logic lab=vbp}
+T {2.3 pF, 2 pF at cap_bcs} 2490 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2550 250 0 0 {name=C2 model=cap_cmim w=39u l=39u m=1 spiceprefix=X}
+C {lab_pin.sym} 2550 220 0 0 {name=l122 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2550 280 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {2.3 pF, 2 pF at cap_bcs} 2490 295 0 0 0.2 0.2 {}
+T {vcm divider, tap at vdd/4} 2790 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 0 0 0 {name=R2 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2850 -30 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2850 30 0 0 {name=l128 sig_type=std_logic lab=div}
+T {30 kohm} 2790 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 150 0 0 {name=R3 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2850 120 0 0 {name=l131 sig_type=std_logic lab=div}
+C {lab_pin.sym} 2850 180 0 0 {name=l132 sig_type=std_logic lab=vcm}
+T {30 kohm} 2790 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 300 0 0 {name=R4 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2850 270 0 0 {name=l135 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2850 330 0 0 {name=l136 sig_type=std_logic lab=tap}
+T {30 kohm} 2790 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 450 0 0 {name=R5 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2850 420 0 0 {name=l139 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 2850 480 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {30 kohm} 2790 495 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=C3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 -30 0 0 {name=l143 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3100 30 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {5 pF} 3040 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=C4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -30 0 0 {name=l147 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3300 30 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {5 pF} 3240 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3100 250 0 0 {name=C5 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 220 0 0 {name=l151 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3100 280 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {5 pF} 3040 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 250 0 0 {name=C6 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 220 0 0 {name=l155 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3300 280 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {5 pF} 3240 295 0 0 0.2 0.2 {}
+T {sink cascode} 1090 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 600 0 0 {name=MP8 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1170 570 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1170 630 0 1 {name=l161 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1130 600 0 0 {name=l162 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1170 600 0 1 {name=l163 sig_type=std_logic lab=vdd}
+T {Iref/12 into the diode stack} 1090 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 850 0 0 {name=MN7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1170 820 0 1 {name=l166 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1170 880 0 1 {name=l167 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1130 850 0 0 {name=l168 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1170 850 0 1 {name=l169 sig_type=std_logic lab=vss}
+T {two stacked diodes hold sink near vn} 1090 895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 1100 0 0 {name=MN8 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1170 1070 0 1 {name=l172 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1170 1130 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1130 1100 0 0 {name=l174 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1170 1100 0 1 {name=l175 sig_type=std_logic lab=vss}
+T {lower diode of the stack} 1090 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 850 0 0 {name=MN9 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.91p ad=0.91p ps=6.82u pd=6.82u}
+C {lab_pin.sym} 1420 820 0 1 {name=l178 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1420 880 0 1 {name=l179 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1380 850 0 0 {name=l180 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1420 850 0 1 {name=l181 sig_type=std_logic lab=vss}
+T {same density as MN7 at 1 uA} 1340 895 0 0 0.2 0.2 {}
