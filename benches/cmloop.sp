@@ -23,7 +23,7 @@ rg4 g_s g4 1k
 xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
 .ic v(xdut.vctl)={vctl_start}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl)
 tran 0.1n 2.01u

@@ -24,7 +24,7 @@ rg4 g4_s g4 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vcm) v(vdd) v(vdd_s) v(inp) v(inn)
 tran 0.1n 5.03u

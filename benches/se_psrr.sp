@@ -11,7 +11,7 @@
 
 .param vin_amp=10m vin_f=1meg vin_stop=1.5u vin_cm={vdd/2}
 .param rip_amp=20m rip_f=1meg rip_start=1.5u vdd_start={vdd} t_ramp=1n
-.param peer_fingers=8
+.param peer_scale=2
 .include $ROOT/benches/harness.spice
 
 * maximum gain
@@ -29,12 +29,20 @@ xdut vdd_fia 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
 * peer from the same sources into its own SAR network
 rpinp inp_s peer_inp 500
 rpinn inn_s peer_inn 500
-xpeer peer_inp peer_inn peer_outp peer_outn vdd_peer 0 peer nf={peer_fingers}
+xpeer peer_inp peer_inn peer_outp peer_outn vdd_peer 0 peer scale={peer_scale}
 xpsar peer_outp peer_outn peer_sarp peer_sarn smp smpb rst rstb vcm vdd 0 sar_load
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(peer_sarp) v(peer_sarn) v(vdd) v(inp) v(inn) i(vifia) i(vipeer)
+
+* scale the peer from its first-run scale of 2 to the amplifier current; its current follows its width
+tran 0.1n 0.5u
+meas tran i_fia avg i(vifia) from=0.25u to=0.5u
+meas tran i_peer avg i(vipeer) from=0.25u to=0.5u
+let peer_scale_new = 2*i_fia/i_peer
+alterparam peer_scale = $&peer_scale_new
+reset
 tran 0.1n 3.63u
 meas tran i_fia avg i(vifia) from=0.5u to=1.5u
 meas tran i_peer avg i(vipeer) from=0.5u to=1.5u

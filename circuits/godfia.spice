@@ -10,27 +10,27 @@ xcore vdd vss xp xn outp outn gpa gna gpb gnb srct srcb ctop cbot g1 g2 g3 g4 fi
 xdet outp outn vctl vbp phi1 phi1b phi2 phi2b vdd vss cm_detector
 
 * reservoir recharge to the rails in phi1
-xs1t ctop vdd phi1 phi1b vdd vss tg_switch wn=0.15u wp=4u
-xs1b cbot vss phi1 phi1b vdd vss tg_switch wn=2u wp=0.15u
+xs1t ctop vdd phi1 phi1b vdd vss tg_switch wn=0.15u wp=32u
+xs1b cbot vss phi1 phi1b vdd vss tg_switch wn=10u wp=0.15u
 
 * reservoir onto the inverter sources in phi2
-xs2t ctop srct phi2 phi2b vdd vss tg_switch wn=0.15u wp=8u
-xs2b cbot srcb phi2 phi2b vdd vss tg_switch wn=4u wp=0.15u
+xs2t ctop srct phi2 phi2b vdd vss tg_switch wn=0.15u wp=76u
+xs2b cbot srcb phi2 phi2b vdd vss tg_switch wn=28u wp=0.15u
 
-* output reset to vcm
-xrstp outp vcm phi1 phi1b vdd vss tg_switch wn=2u wp=4u
-xrstn outn vcm phi1 phi1b vdd vss tg_switch wn=2u wp=4u
+* output reset to vcm, bootstrapped from the output side
+xrstp outp vcm phi1 phi1b vdd vss boot_switch w=1u
+xrstn outn vcm phi1 phi1b vdd vss boot_switch w=1u
 
 * gate reset to the replica bias, released early
-xgrpa gpa vbp phi1e phi1eb vdd vss tg_switch wn=1u wp=4u
-xgrna gna vbn phi1e phi1eb vdd vss tg_switch wn=4u wp=1u
-xgrpb gpb vbp phi1e phi1eb vdd vss tg_switch wn=1u wp=4u
-xgrnb gnb vbn phi1e phi1eb vdd vss tg_switch wn=4u wp=1u
+xgrpa gpa vbp phi1e phi1eb vdd vss boot_switch w=2u
+xgrna gna vbn phi1e phi1eb vdd vss boot_switch w=2u
+xgrpb gpb vbp phi1e phi1eb vdd vss boot_switch w=2u
+xgrnb gnb vbn phi1e phi1eb vdd vss boot_switch w=2u
 
-* input track and input short
-xtrp inp xp phi1 phi1b vdd vss boot_switch
-xtrn inn xn phi1 phi1b vdd vss boot_switch
-xsh xp xn phi2 phi2b vdd vss boot_switch
+* input track and input short, bootstrapped because the inputs may sit anywhere between the rails
+xtrp inp xp phi1 phi1b vdd vss boot_switch w=5u
+xtrn inn xn phi1 phi1b vdd vss boot_switch w=5u
+xsh xp xn phi2 phi2b vdd vss boot_switch w=3u
 
 * estimated wire loads
 xcwctop ctop vss cparasitic c=20f

@@ -1,14 +1,14 @@
 phase_gen timing and power at 40 MHz
 .include $ROOT/circuits/phase_gen.spice
 
-* supply and clock
+* drive the supply, and clk through 200 ohm
 vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 12.4n 25n)
 rclk clk_src clk 200
 
 xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb vdd 0 phase_gen
 
-* next-stage loads, each through a 0 V sense source
+* load the outputs, each through a 0 V sense source
 vs1 phi1 l_phi1 0
 vs2 phi1b l_phi1b 0
 vs3 phi1e l_phi1e 0
@@ -31,7 +31,7 @@ xc8 l_smpb 0 cap_cmim w=5.7735u l=5.7735u m=1
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(smp) v(smpb)
-+ i(vsup) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8)
++ i(vsup) i(vclk) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8)
 .tran 2p 205n
 
 .control
@@ -75,7 +75,7 @@ if t1ef > t1f or t1f > t2r or t2r > t2f or t2f > t1r or t1r > t1f2
   let ok = 0
 end
 
-* timing figures
+* compute the timing figures
 let phi1_ns = (t1f2 - t1r) * 1e9
 let phi2_ns = (t2f - t2r) * 1e9
 let early_ns = (t1f - t1ef) * 1e9
@@ -93,7 +93,7 @@ echo "smp_skew_ns = $&smp_skew_ns"
 echo "smp_margin_ns = $&smp_margin_ns"
 echo "phi1e_late_ns = $&phi1e_late_ns"
 
-* complement crossings against their true signals
+* compare complement crossings with their true signals
 let wa = t1ef - 1e-9
 let skew_max_ps = 0
 foreach node phi1 phi1e phi2 smp
@@ -121,7 +121,7 @@ foreach node phi1 phi1e phi2 smp
 end
 echo "skew_max_ps = $&skew_max_ps"
 
-* 10-90 edges of every output
+* measure the 10-90 edges of every output
 let edge_max_ps = 0
 foreach node phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb
   let tr = -1
@@ -144,33 +144,49 @@ foreach node phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb
 end
 echo "edge_max_ps = $&edge_max_ps"
 
-* phi1 must stay clean while it is low
+* check that phi1 stays clean while it is low
 let p1lo = -1
 meas tran p1lo max v(phi1) from=$&t2r to=$&t2f
+if p1lo < -0.5
+  echo "error: phi1 level measure failed"
+  let ok = 0
+end
 let p1lo_mv = p1lo * 1000
 echo "phi1_low_max_mv = $&p1lo_mv"
 
-* supply power over four whole cycles
-let iavg = 0
+* average the supply power over four whole cycles
+let iavg = 1
 let tp1 = t0 + 4 * tcyc
 meas tran iavg avg i(vsup) from=$&t0 to=$&tp1
+if iavg >= 0
+  echo "error: supply current measure failed"
+  let ok = 0
+end
 let power_uw = -iavg * vv * 1e6
 echo "power_uw = $&power_uw"
 
-* share of that power which charges the loads
+* separate the charge delivered to the loads
 let wc0 = t2f - 1e-9
 let wc1 = t2f + 5e-9
 let wr0 = t1ef - 1e-9
 let wr1 = t2r + 5e-9
 let qload = 0
 foreach src vs1 vs3 vs6 vs8
-  let q = 0
+  let q = -1
   meas tran q integ i($src) from=$&wc0 to=$&wc1
+  if q <= 0
+    echo "error: load charge measure failed for $src"
+    let ok = 0
+  end
   let qload = qload + q
 end
 foreach src vs2 vs4 vs5 vs7
-  let q = 0
+  let q = -1
   meas tran q integ i($src) from=$&wr0 to=$&wr1
+  if q <= 0
+    echo "error: load charge measure failed for $src"
+    let ok = 0
+  end
   let qload = qload + q
 end
 let load_uw = qload * vv / tcyc * 1e6
@@ -178,9 +194,32 @@ let own_uw = power_uw - load_uw
 echo "load_uw = $&load_uw"
 echo "own_uw = $&own_uw"
 
+* measure the clk input charge over one rising edge
+let qclk = 1
+let wk0 = t0 + 1.5e-9
+let wk1 = t0 + 3.5e-9
+meas tran qclk integ i(vclk) from=$&wk0 to=$&wk1
+if qclk >= 0
+  echo "error: clk charge measure failed"
+  let ok = 0
+end
+let clk_cin_ff = -qclk / vv * 1e15
+echo "clk_cin_ff = $&clk_cin_ff"
+
+* check the timing limits
+let timing_ok = 1
+if early_ns < 0.15 or gap12_ns < 0.25 or gap21_ns < 0.25 or smp_margin_ns <= 0 or phi1e_late_ns < 0
+  let timing_ok = 0
+end
+if phi2_ns < 10.35 or phi2_ns > 12.65 or skew_max_ps > 50
+  let timing_ok = 0
+end
+echo "timing_ok = $&timing_ok"
+
 if ok = 0
   echo "error: some figures are missing"
 end
 echo "measures_ok = $&ok"
+rusage time
 .endc
 .end

@@ -28,7 +28,7 @@ vsup vdd 0 {vdd}
 xf_in_track a_in_track b_in_track en_in_track enb_in_track vdd_in_track fixture lo=0 hi={vdd} cload=2p
 xs_in_track a_in_track b_in_track en_in_track enb_in_track vdd_in_track 0 boot_switch w=5u
 xf_in_short a_in_short b_in_short en_in_short enb_in_short vdd_in_short fixture lo=0 hi={vdd} cload=0.3p
-xs_in_short a_in_short b_in_short en_in_short enb_in_short vdd_in_short 0 boot_switch w=2.5u
+xs_in_short a_in_short b_in_short en_in_short enb_in_short vdd_in_short 0 boot_switch w=3u
 xf_out_reset a_out_reset b_out_reset en_out_reset enb_out_reset vdd_out_reset fixture lo={vcm-0.2} hi={vcm+0.2} cload=0.2p
 xs_out_reset a_out_reset b_out_reset en_out_reset enb_out_reset vdd_out_reset 0 boot_switch w=1u
 xf_gate_reset_n a_gate_reset_n b_gate_reset_n en_gate_reset_n enb_gate_reset_n vdd_gate_reset_n fixture lo=0.3 hi=0.7 cload=1p
@@ -40,13 +40,13 @@ xs_det_reset a_det_reset b_det_reset en_det_reset enb_det_reset vdd_det_reset 0 
 
 * rail instances, plain gates with the idle half at minimum
 xf_s1_top a_s1_top b_s1_top en_s1_top enb_s1_top vdd_s1_top fixture lo={vdd-0.4} hi={vdd} cload=2p
-xs_s1_top a_s1_top b_s1_top en_s1_top enb_s1_top vdd_s1_top 0 tg_switch wn=0.15u wp=28u
+xs_s1_top a_s1_top b_s1_top en_s1_top enb_s1_top vdd_s1_top 0 tg_switch wn=0.15u wp=32u
 xf_s1_bot a_s1_bot b_s1_bot en_s1_bot enb_s1_bot vdd_s1_bot fixture lo=0 hi=0.4 cload=2p
-xs_s1_bot a_s1_bot b_s1_bot en_s1_bot enb_s1_bot vdd_s1_bot 0 tg_switch wn=14u wp=0.15u
+xs_s1_bot a_s1_bot b_s1_bot en_s1_bot enb_s1_bot vdd_s1_bot 0 tg_switch wn=10u wp=0.15u
 xf_s2_top a_s2_top b_s2_top en_s2_top enb_s2_top vdd_s2_top fixture lo={vdd-0.4} hi={vdd} cload=2p
-xs_s2_top a_s2_top b_s2_top en_s2_top enb_s2_top vdd_s2_top 0 tg_switch wn=0.15u wp=78u
+xs_s2_top a_s2_top b_s2_top en_s2_top enb_s2_top vdd_s2_top 0 tg_switch wn=0.15u wp=76u
 xf_s2_bot a_s2_bot b_s2_bot en_s2_bot enb_s2_bot vdd_s2_bot fixture lo=0 hi=0.4 cload=2p
-xs_s2_bot a_s2_bot b_s2_bot en_s2_bot enb_s2_bot vdd_s2_bot 0 tg_switch wn=38u wp=0.15u
+xs_s2_bot a_s2_bot b_s2_bot en_s2_bot enb_s2_bot vdd_s2_bot 0 tg_switch wn=28u wp=0.15u
 
 .control
 set boot = ( in_track in_short out_reset gate_reset_n gate_reset_p det_reset )
@@ -86,8 +86,16 @@ while point < length(sweep)
   set simplot = $curplot
   echo "point frac = $&f"
 
+  * clear old measures first, so a failed one leaves no stale value
   foreach inst $all
     setplot $simplot
+    let vab_avg = 0
+    let iab_avg = 0
+    let va_avg = 0
+    let qen = 0
+    let qenb = 0
+    let qsup = 0
+    unlet vab_avg iab_avg va_avg qen qenb qsup
     let vab = v(b_{$inst}) - v(a_{$inst})
     let iab = i(v.xf_{$inst}.vib)
     meas tran vab_avg avg vab from=33n to=36n
@@ -113,6 +121,11 @@ while point < length(sweep)
   * bootstrap stress and turn-off delay (en at mid-swing to gate within 0.3 V of a)
   foreach inst $boot
     setplot $simplot
+    let vgs_max = 0
+    let vgb_max = 0
+    let t_en = 0
+    let t_gate = 0
+    unlet vgs_max vgb_max t_en t_gate
     let vgs = v(xs_{$inst}.gate) - v(a_{$inst})
     meas tran vgs_max max vgs from=26n to=37.5n
     meas tran vgb_max max v(xs_{$inst}.gate) from=26n to=37.5n

@@ -12,14 +12,14 @@ C {devices/ipin.sym} 0 -200 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} 0 -170 0 0 {name=p4 lab=enb}
 C {devices/iopin.sym} 0 -140 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 -110 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M1 l=0.13u w=\{w\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M1 l=0.13u w=\{w\} ng=\{(floor((w-1n)/5u)+1)\} m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=\{w*0.34u\} ad=\{w*0.34u\} ps=\{2*(w+0.34u)\} pd=\{2*(w+0.34u)\}}
-T {main switch, w per instance\nabout 1.8 kohm um at ss_cold, vdd input} 360 -250 0 0 0.18 0.18 {}
+as=\{(w/(floor((w-1n)/5u)+1))*(0.34u+(((floor((w-1n)/5u)+1)-1)/2)*0.38u)\} ad=\{(w/(floor((w-1n)/5u)+1))*(0.34u+(((floor((w-1n)/5u)+1)-1)/2)*0.38u)\} ps=\{2*((w/(floor((w-1n)/5u)+1))*(((floor((w-1n)/5u)+1)-1)/2+1)+0.34u+(((floor((w-1n)/5u)+1)-1)/2)*0.38u)\} pd=\{2*((w/(floor((w-1n)/5u)+1))*(((floor((w-1n)/5u)+1)-1)/2+1)+0.34u+(((floor((w-1n)/5u)+1)-1)/2)*0.38u)\}}
+T {main switch, w per instance, about 1.8 kohm um\nat ss_cold with a at vdd, fingers of at most 5 um} 360 -250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -200 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {lifts the capacitor bottom to a,\ncharges 100 fF in well under 1 ns} 710 -250 0 0 0.18 0.18 {}
+T {lifts the capacitor bottom to a,\nsmall because it only carries the\ngate charge} 710 -250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -27,7 +27,7 @@ T {recharges the capacitor while off,\n11 ns available, bulk on top} 1060 -250 0
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -200 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-T {connects top to gate when on,\nsized for a 50 ps gate rise} 1410 -250 0 0 0.18 0.18 {}
+T {connects top to gate when on,\nwide enough that the gate rises\nbefore the bottom plate does} 1410 -250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -57,8 +57,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 T {holds stack at vdd while on so\nM7 never sees more than vdd, minimum} 1060 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 400 0 0 {name=C1 model=cap_cmim w=\{sqrt(14p+9u*w)\} l=\{sqrt(14p+9u*w)\} m=1 spiceprefix=X}
-T {bootstrap capacitor, 21 fF plus 13.5 fF per um of w,\nabout 8x the gate load so the gate sits 0.9 V above a\nat ss_cold} 1410 350 0 0 0.18 0.18 {}
-T {M1, M5 and M9 see up to vdd + 0.95 V from gate to bulk while on (gate at a + 0.95 V, bulk at vss),\nand M7 sees the same from drain to bulk. Every gate-source and gate-drain voltage stays within vdd.\nThe n-wells of M3 and M4 sit on top, which rises to a + vdd.} 0 560 0 0 0.2 0.2 {}
+T {bootstrap capacitor, 21 fF plus 13.5 fF per um of w,\nso the gate sits 0.95 V above a at ss_cold\n(1.19 V at ff_hot, never above vdd)} 1410 350 0 0 0.18 0.18 {}
+T {Bootstrap exception: while on, the gate reaches a + 1.19 V (2.4 V at ff_hot), so M1, M5 and M9 see up to 2.4 V\nfrom gate to bulk and M7 the same from drain to bulk. Every gate-source, gate-drain and drain-source voltage\nstays within vdd. The n-wells of M3 and M4 sit on top, which follows the gate.} 0 560 0 0 0.2 0.2 {}
 T {The .param line in the spice attribute gives the default of w.\nThe top-level netlister writes no parameters on the .subckt line,\nand ngspice lets an instance line override this .param value.} 0 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l2 sig_type=std_logic lab=gate}

@@ -105,7 +105,7 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l81 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1720 30 0 1 {name=l82 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 1680 0 0 0 {name=l83 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1720 0 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {wide and long, weak inversion} 1640 45 0 0 0.2 0.2 {}
+T {deep weak inversion, narrow range} 1640 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MP6 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.91p ad=0.91p ps=6.82u pd=6.82u}
@@ -159,7 +159,7 @@ T {vcm divider, tap at vdd/4} 2790 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2850 0 0 0 {name=R2 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2850 -30 0 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2850 30 0 0 {name=l128 sig_type=std_logic lab=div}
-T {30 kohm} 2790 45 0 0 0.2 0.2 {}
+T {30 kohm each, 10 uA} 2790 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2850 150 0 0 {name=R3 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2850 120 0 0 {name=l131 sig_type=std_logic lab=div}
 C {lab_pin.sym} 2850 180 0 0 {name=l132 sig_type=std_logic lab=vcm}
@@ -175,20 +175,20 @@ T {30 kohm} 2790 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=C3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 3100 -30 0 0 {name=l143 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3100 30 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {5 pF} 3040 45 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3040 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=C4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -30 0 0 {name=l147 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3300 30 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {5 pF} 3240 45 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3100 250 0 0 {name=C5 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 3100 220 0 0 {name=l151 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3100 280 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {5 pF} 3040 295 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3040 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 250 0 0 {name=C6 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 220 0 0 {name=l155 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3300 280 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {5 pF} 3240 295 0 0 0.2 0.2 {}
-T {sink cascode} 1090 470 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3240 295 0 0 0.2 0.2 {}
+T {sink cascode: lv nmos DIBL gave a 35% mirror error at the vbp drain voltage} 1090 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 600 0 0 {name=MP8 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -220,4 +220,4 @@ C {lab_pin.sym} 1420 820 0 1 {name=l178 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 880 0 1 {name=l179 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1380 850 0 0 {name=l180 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1420 850 0 1 {name=l181 sig_type=std_logic lab=vss}
-T {same density as MN7 at 1 uA} 1340 895 0 0 0.2 0.2 {}
+T {cascode, same density as MN7} 1340 895 0 0 0.2 0.2 {}
