@@ -10,6 +10,7 @@ PERIOD = 25e-9
 READ_OUT = 4e-9      # into the next reset phase: the SAR holds, before its return to vcm
 READ_IN = 12.3e-9    # just before the fall of phi1, where the input is sampled
 READ_MID = 24.8e-9   # end of amplification
+START_OFFSET = (0.09, 0.11)   # the loop rows start the reservoir midpoint 100 mV from vdd/2
 
 
 class MeasureError(Exception):
@@ -178,9 +179,15 @@ def bench_cmloop(columns):
                 + sample(columns, "v(xdut.cbot)", cycles, READ_MID)) / 2
     half_rail = sample(columns, "v(vdd)", cycles, READ_MID) / 2
     final = np.mean(midpoint[-10:])
+    start_offset = midpoint[0] - half_rail[0]
+    print(f"sampled: midpoint starts {start_offset * 1e3:.1f} mV and ends "
+          f"{(final - np.mean(half_rail[-10:])) * 1e3:.1f} mV from vdd/2", file=sys.stderr)
+    if not START_OFFSET[0] <= abs(start_offset) <= START_OFFSET[1]:
+        raise MeasureError(f"the midpoint starts {start_offset * 1e3:.1f} mV from vdd/2, "
+                           "not the 100 mV that the loop rows start from")
     settle, overshoot = settle_cycles(midpoint - final, 5e-3)
     return {
-        "start_offset_mv": (midpoint[0] - half_rail[0]) * 1e3,
+        "start_offset_mv": start_offset * 1e3,
         "final_offset_mv": (final - np.mean(half_rail[-10:])) * 1e3,
         "settle_cycles": settle,
         "overshoot_pct": overshoot,

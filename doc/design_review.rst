@@ -20,9 +20,10 @@ fix taken into the design and the run or test that covers it in this project. A 
        leaves about 0.54 V of drive against a threshold of 0.52 to 0.55 V, so the gate step
        arrives late and gain at ss_cold falls.
      - serious
-     - Every mid-rail switch is sized from an on-resistance sweep at ss_cold. The input track
-       and input short switches, whose nodes can sit anywhere between the rails, are
-       bootstrapped (``boot_switch``) so that their gate drive does not depend on the node.
+     - Every mid-rail switch is sized from an on-resistance sweep at ss_cold. A plain gate would
+       need about 120 um per half there, so every mid-rail switch (input track, input short,
+       output reset, gate reset) is a bootstrapped ``boot_switch`` whose gate drive does not
+       depend on the node. The detector's sense node is reset to vss instead, by a plain nmos.
      - ``make ron-sweep`` (``runs/ron_sweep.sp`` at ss_cold, tt and ff_hot), recorded in
        *On-resistance sweep*; the gain bench at ss_cold.
    * - 2

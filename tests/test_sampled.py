@@ -127,3 +127,26 @@ def test_missing_vector_fails(tmp_path):
     columns = write_samples(tmp_path, {"v(sarp)": lambda t: t}, 10)
     with pytest.raises(sampled.MeasureError):
         sampled.bench_function(columns)
+
+
+def loop_record(folder, start_offset):
+    cycles = 82
+    midpoint = 0.6 + start_offset * 0.5 ** np.arange(cycles)
+    return write_samples(folder, {
+        "v(xdut.ctop)": held(midpoint + 0.5, 24.8e-9 - sampled.PERIOD + 1e-12),
+        "v(xdut.cbot)": held(midpoint - 0.5, 24.8e-9 - sampled.PERIOD + 1e-12),
+        "v(vdd)": lambda t: 1.2 + 0 * t,
+    }, cycles)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cmloop_from_100_mv(tmp_path, sign):
+    figures = sampled.bench_cmloop(loop_record(tmp_path, sign * 0.1))
+    assert figures["start_offset_mv"] == pytest.approx(sign * 100, abs=0.5)
+    assert figures["settle_cycles"] == 5
+    assert figures["overshoot_pct"] == pytest.approx(0.0)
+
+
+def test_cmloop_refuses_a_small_start(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_cmloop(loop_record(tmp_path, 0.03))
