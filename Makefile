@@ -25,18 +25,11 @@ signoff: netlists
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-# design-review runs, recorded in doc/
-ron-sweep: netlists
-	for corner in $(CORNERS); do scripts/run_deck.sh runs/ron_sweep.sp $$corner; done
+# design-review runs at every corner, recorded in doc/; the deck is the target with underscores
+RUNS := ron-sweep gate-bias-op phase-timing authority
 
-gate-bias-op: netlists
-	for corner in $(CORNERS); do scripts/run_deck.sh runs/gate_bias_op.sp $$corner; done
-
-phase-timing: netlists
-	for corner in $(CORNERS); do scripts/run_deck.sh runs/phase_timing.sp $$corner; done
-
-authority: netlists
-	for corner in $(CORNERS); do scripts/run_deck.sh runs/authority.sp $$corner; done
+$(RUNS): netlists
+	for corner in $(CORNERS); do scripts/run_deck.sh runs/$(subst -,_,$@).sp $$corner; done
 
 clean:
 	rm -rf build

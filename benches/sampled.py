@@ -180,15 +180,16 @@ def bench_cmloop(columns):
     half_rail = sample(columns, "v(vdd)", cycles, READ_MID) / 2
     final = np.mean(midpoint[-10:])
     start_offset = midpoint[0] - half_rail[0]
+    final_offset = final - np.mean(half_rail[-10:])
     print(f"sampled: midpoint starts {start_offset * 1e3:.1f} mV and ends "
-          f"{(final - np.mean(half_rail[-10:])) * 1e3:.1f} mV from vdd/2", file=sys.stderr)
+          f"{final_offset * 1e3:.1f} mV from vdd/2", file=sys.stderr)
     if not START_OFFSET[0] <= abs(start_offset) <= START_OFFSET[1]:
         raise MeasureError(f"the midpoint starts {start_offset * 1e3:.1f} mV from vdd/2, "
                            "not the 100 mV that the loop rows start from")
     settle, overshoot = settle_cycles(midpoint - final, 5e-3)
     return {
         "start_offset_mv": start_offset * 1e3,
-        "final_offset_mv": (final - np.mean(half_rail[-10:])) * 1e3,
+        "final_offset_mv": final_offset * 1e3,
         "settle_cycles": settle,
         "overshoot_pct": overshoot,
     }
