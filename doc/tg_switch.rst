@@ -36,7 +36,10 @@ C1 (cap_cmim) is charged to vdd between ``top`` and ``bottom`` and the gate
 is held at vss. When ``en`` rises, M6 pulls the gate of M4 down, M4 connects
 ``top`` to the gate, M5 lifts ``bottom`` to ``a`` and M9 then holds the gate
 of M4 at ``bottom``. When ``enb`` rises, M8 pulls the gate down through the
-cascode M7 and M2 discharges ``bottom``.
+cascode M7. The capacitor is recharged only after a copy of enb delayed by
+two long-channel inverters (M13 to M16). M12 then lets M2 discharge
+``bottom``, and M17 lets M3 pull ``top`` to vdd. By then M5 and M1 are off,
+so the recharge draws no charge from ``a`` or ``b``.
 
 Set the main switch width with ``w``. The capacitor side is
 ``sqrt(14p + 9u*w)``, which gives 21 fF plus 13.5 fF per micrometre of
@@ -112,5 +115,6 @@ Limits
   bootstrap voltage again with the extracted n-well of M3 and M4.
 * Charge injection, clock feedthrough and off-state leakage are not covered
   by the sweep. Check them on the bench that uses each instance.
-* While the gate falls, M2 pulls ``bottom`` low through M5 and draws a short
-  current pulse from ``a``. M2 is kept at 0.3 um to keep that pulse small.
+* The channel and overlap charge of M1 still reaches both sides at turn-off.
+  On a floating node it is the largest error left (see *Gates step down when
+  phi1 falls*).

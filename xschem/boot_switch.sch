@@ -23,7 +23,7 @@ T {lifts the capacitor bottom to a,\nsmall because it only carries the\ngate cha
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {recharges the capacitor while off,\n11 ns available, bulk on top} 1060 -250 0 0 0.18 0.18 {}
+T {recharges the capacitor while off,\nthrough M17, bulk on top} 1060 -250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -200 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -31,7 +31,7 @@ T {connects top to gate when on,\nwide enough that the gate rises\nbefore the bo
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {resets the bottom plate,\nkept small to limit the pull on a\nat turn-off} 360 50 0 0 0.18 0.18 {}
+T {resets the bottom plate, in series\nwith M12, kept small} 360 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 670 -230 0 1 {name=l5 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 630 -200 0 0 {name=l6 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 670 -170 0 1 {name=l7 sig_type=std_logic lab=bottom}
 C {devices/lab_pin.sym} 670 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l9 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l10 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l11 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l12 sig_type=std_logic lab=top}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1370 -170 0 1 {name=l15 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1370 -200 0 1 {name=l16 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l17 sig_type=std_logic lab=bottom}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l18 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 320 130 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l19 sig_type=std_logic lab=bot2}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 670 70 0 1 {name=l21 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 630 100 0 0 {name=l22 sig_type=std_logic lab=en}
@@ -106,3 +106,52 @@ C {devices/lab_pin.sym} 1020 430 0 1 {name=l43 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1350 370 0 1 {name=l45 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1350 430 0 1 {name=l46 sig_type=std_logic lab=bottom}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {releases the bottom-plate reset only after\nthe delayed enb, so the gate is low first} 360 750 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l47 sig_type=std_logic lab=bot2}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l48 sig_type=std_logic lab=enbd}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 800 0 0 {name=M13 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {delay, long channel for\nabout 0.2 ns at tt} 710 750 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 670 770 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 630 800 0 0 {name=l52 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 670 830 0 1 {name=l53 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 670 800 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M14 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {delay, long channel} 1060 750 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l55 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l56 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 800 0 0 {name=M15 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {delay, long channel} 1410 750 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 1370 770 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1330 800 0 0 {name=l60 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1370 830 0 1 {name=l61 sig_type=std_logic lab=enbd}
+C {devices/lab_pin.sym} 1370 800 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=M16 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {delay, long channel} 360 1050 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l63 sig_type=std_logic lab=enbd}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l64 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1100 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 1100 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {lets M3 recharge the top only after\nthe delay, so the top does not pull\nthe bottom and a while M5 conducts;\nbulk on top like M3} 710 1050 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 670 1070 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 630 1100 0 0 {name=l68 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 670 1130 0 1 {name=l69 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 670 1100 0 1 {name=l70 sig_type=std_logic lab=top}
+T {Turn-off order: the gate discharges through M7 and M8 first. The capacitor is recharged\n(M2 with M12, M3 with M17) only after the delayed enb, once M5 and M1 are off, so the\nrecharge draws no charge from a or b.} 0 1260 0 0 0.2 0.2 {}
