@@ -10,7 +10,7 @@
 
 .param vin_amp=0 vin_f=1meg vin_stop=1 vin_cm={vdd/2}
 .param rip_amp=0 rip_f=1meg rip_start=1 vdd_start={vdd} t_ramp=1n
-.param vctl_start=0.2
+.param vctl_start=0
 .include $ROOT/benches/harness.spice
 
 * maximum gain
@@ -21,7 +21,13 @@ rg3 g_s g3 1k
 rg4 g_s g4 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
-.ic v(xdut.vctl)={vctl_start}
+
+* start the loop filter at the low end of its range, with no error held
+.ic v(xdut.vctl)={vctl_start} v(xdut.xdet.hold)=0 v(xdut.xdet.hold2)=0
+
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

@@ -14,8 +14,10 @@ xs1t ctop vdd phi1 phi1b vdd vss tg_switch wn=0.15u wp=32u
 xs1b cbot vss phi1 phi1b vdd vss tg_switch wn=10u wp=0.15u
 
 * reservoir onto the inverter sources in phi2
+* The nmos half is twice as wide as its resistance needs. Its turn-on charge and junctions then
+* balance the pmos half's, so the outputs leave phi2 within about 10 mV of vcm, not 40 mV below.
 xs2t ctop srct phi2 phi2b vdd vss tg_switch wn=0.15u wp=76u
-xs2b cbot srcb phi2 phi2b vdd vss tg_switch wn=28u wp=0.15u
+xs2b cbot srcb phi2 phi2b vdd vss tg_switch wn=55u wp=0.15u
 
 * output reset to vcm, bootstrapped from the output side
 xrstp outp vcm phi1 phi1b vdd vss boot_switch w=1u

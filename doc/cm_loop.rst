@@ -2,45 +2,91 @@ Common-mode loop
 ================
 
 The common-mode detector (``cm_detector``) couples both outputs through 25 fF onto a sense node
-that is held at vss in phi1 and released in phi2. A small nmos tracks the sense node onto a 10 fF
-hold node during phi2 and holds the change at its end. A pmos pair, whose tail is gated on in
-phi1 only, compares the hold node with vss and drives the loop filter (100 fF) through an nmos
-mirror. The loop-filter voltage vctl steers part of the reference current in ``gate_bias`` between
-the nmos and pmos replicas. A rise of vctl raises vbn and vbp, so the nmos devices get stronger and
-the pmos devices weaker.
+that is held at vss in phi1 and released when phi1 falls. A small nmos tracks the sense node onto
+a 30 fF hold node during phi2 and holds its value at the end of amplification. In phi1 a second
+nmos passes that value on to a second 30 fF hold node, which a pmos pair compares with vss. The
+pair's tail (two pmos replica units, about 3.5 uA at tt) is always on, and its output drives the
+200 fF loop filter through an nmos mirror, so vctl integrates the held error over the whole cycle.
+vctl steers the reference current in ``gate_bias`` between the nmos and pmos replicas. A rise of
+vctl raises vbn and vbp, so the nmos devices get stronger and the pmos devices weaker.
+
+The loop settles where the output common mode at the end of amplification equals vcm. It does
+so inside its range at every corner, but it leaves the reservoir midpoint 36 to 68 mV below vdd/2,
+and it cannot start the midpoint 100 mV from vdd/2, so both loop rows stay in ``signoff/pending``
+(see *Common-mode loop without range*).
+
+Settling
+--------
+
+The cmloop bench starts the loop filter at 0 V and the two hold nodes at vss, at maximum gain
+with zero input, and reads the midpoint at the end of every amplification for 80 cycles. The
+figures come from ``scripts/run_deck.sh benches/cmloop.sp`` at each corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - midpoint in the first cycle, from vdd/2 (mV)
+     - -61.2
+     - -61.8
+     - -74.6
+   * - largest distance from the final value (mV)
+     - 37.1
+     - 27.1
+     - 23.9
+   * - final midpoint, from vdd/2 (mV)
+     - -35.9
+     - -51.6
+     - -68.3
+   * - cycles until within 5 mV of the final value
+     - 24
+     - 12
+     - 10
+   * - final vctl (V)
+     - 0.279
+     - 0.267
+     - 0.257
 
 Authority run
 -------------
 
-``make authority`` runs ``runs/authority.sp`` at each corner. The whole amplifier starts from its
-operating point with vctl set to 0.2, 0.25, 0.3, 0.35 and 0.4 V, at maximum gain and zero input,
-and the deck prints vctl at the start of the second amplification phase, the change of the output
-common mode over that phase, and the reservoir midpoint at its end. The figures below come from
-the schematic.
+``make authority`` runs ``runs/authority.sp`` at each corner. The loop is opened at the loop
+filter, which is held through 100 ohm at the divider tap (vdd/4) and at 50 and 100 mV either
+side. Each run starts from the operating point at maximum gain with zero input, and the figures
+are read in the sixth cycle. The output common mode is taken against vcm, the midpoint of the
+reservoir against vdd/2, both at the end of amplification. Every figure comes from the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - vctl at the second phi2 (V)
-     - Output common-mode drift over phi2 (mV)
-     - Midpoint at the end of phi2 (V)
+     - vctl (V)
+     - vbn (V)
+     - vbp (V)
+     - Midpoint (mV)
+     - Output common mode (mV)
    * - tt
-     - 0.461 to 0.477
-     - -9.6 to -12.8
-     - 0.543 to 0.556
+     - 0.200 / 0.300 / 0.400
+     - 0.304 / 0.347 / 0.373
+     - 0.738 / 0.763 / 0.805
+     - -64.7 / -37.2 / -10.8
+     - -3.4 / -10.4 / -17.4
    * - ss_cold
-     - 0.367 to 0.476
-     - -47.0 to -49.2
-     - 0.486 to 0.496
+     - 0.170 / 0.270 / 0.370
+     - 0.381 / 0.426 / 0.448
+     - 0.560 / 0.578 / 0.602
+     - -61.3 / -37.5 / -19.7
+     - +5.3 / -5.6 / -13.5
    * - ff_hot
-     - 0.284 to 0.352
-     - +25.9 to +29.8
-     - 0.586 to 0.602
+     - 0.230 / 0.330 / 0.430
+     - 0.235 / 0.276 / 0.305
+     - 0.916 / 0.940 / 0.977
+     - -71.8 / -46.4 / -20.8
+     - -8.0 / -15.1 / -22.4
 
-The run does not isolate the authority yet. The loop filter moves by up to 0.27 V within the first
-cycle, whatever its start, so vctl is not held at the stepped values, and the drift over phi2 is
-dominated by effects that the loop does not control (switch feedthrough and charge injection at
-the phase edges), which differ in sign between ss_cold and ff_hot. The cmloop bench therefore
-measures no settling (see *Loop filter runs to its limit*), and both loop rows stay in
-``signoff/pending``.
+Over 200 mV of vctl the midpoint moves by 42 to 54 mV and the output common mode by 14 to 19 mV.
+On the first circuit the same run gave 10 to 18 mV and 3 to 4 mV, with the output common mode 41
+to 58 mV below vcm. Each run takes about 100 s of CPU time.

@@ -44,12 +44,15 @@ Reference
 Replicas
    The nmos replica MN6 (W = 1 um, L = 0.3 um) and the pmos replica MP7
    (W = 2 um, L = 0.3 um) are single core units connected as diodes. Each
-   gets a fixed share of Iref/4 (MP3 into vbn, MN3 out of vbp) plus a
+   gets a fixed share of Iref/12 (MP3 into vbn, MN3 out of vbp) plus a
    steered share.
 
 Steering
-   MP4 supplies a tail of Iref/6 to the pmos pair MP5 (gate vctl) and MP6
-   (gate ``tap``). The tap-side drain feeds the nmos replica. The vctl-side
+   MP4 supplies a tail of Iref to the pmos pair MP5 (gate vctl) and MP6
+   (gate ``tap``). The tail is large against the fixed shares, so vctl can
+   move each replica current by a factor of about 13 and (vbn + vbp)/2 by
+   about 0.35 V per volt near the tap. With a tail of Iref/6 the loop had
+   too little range (see *Common-mode loop without range*). The tap-side drain feeds the nmos replica. The vctl-side
    drain goes through the mirror MN4 and MN5 and is pulled out of the pmos
    replica. The sinks MN3 and MN5 share the cascode MN9, which holds their
    drains within 50 mV of the drain voltage of MN1. Without it the lv nmos
@@ -69,12 +72,12 @@ Drive vctl from the integrator of the common-mode detector. Raising vctl
 raises vbn (nmos stronger) and raises vbp (pmos weaker). The loop settles
 with vctl near the tap, which is vdd/4 (0.27 V at ss_cold, 0.30 V at tt,
 0.33 V at ff_hot), so the integrator output must be able to sit there with
-about 100 mV of room either side. Beyond the steering range the replica
+about 150 mV of room either side. Beyond the steering range the replica
 currents stop at the fixed share or at the fixed share plus the whole tail,
 so a saturated integrator cannot starve the core.
 
-The DC output resistance of vbn and vbp is 34 to 55 kohm, so an average
-load current of 0.1 uA moves them by about 5 mV. The internal decoupling
+The DC output resistance of vbn and vbp is 23 to 39 kohm, so an average
+load current of 0.1 uA moves them by about 3 mV. The internal decoupling
 and the 1 pF of core gates hold the charge of one cycle (1 fC gives about
 0.3 mV). vcm has a DC output resistance of 27 to 32 kohm.
 
@@ -101,64 +104,64 @@ and 0.001 mV of the operating point at every corner.
      - 0.300
      - 0.330
    * - tail Vds, vctl at tap - 50 mV / balance / + 50 mV (mV)
-     - 374 / 345 / 331
-     - 514 / 486 / 470
-     - 656 / 630 / 613
+     - 318 / 292 / 275
+     - 438 / 413 / 395
+     - 561 / 538 / 518
    * - tail Vdsat (mV)
      - 95
      - 125
      - 153
    * - nmos replica current, -50 mV / balance / +50 mV (uA)
-     - 0.53 / 0.64 / 0.75
-     - 0.90 / 1.05 / 1.20
-     - 1.37 / 1.56 / 1.75
+     - 0.59 / 1.09 / 1.58
+     - 1.19 / 1.80 / 2.41
+     - 1.98 / 2.69 / 3.42
    * - pmos replica current, -50 mV / balance / +50 mV (uA)
-     - 0.73 / 0.63 / 0.52
-     - 1.17 / 1.03 / 0.89
-     - 1.72 / 1.54 / 1.36
+     - 1.45 / 0.99 / 0.53
+     - 2.28 / 1.73 / 1.17
+     - 3.22 / 2.63 / 2.00
    * - vbn, -50 mV / balance / +50 mV (V)
-     - 0.407 / 0.413 / 0.419
-     - 0.323 / 0.329 / 0.335
-     - 0.247 / 0.254 / 0.260
+     - 0.411 / 0.431 / 0.446
+     - 0.335 / 0.354 / 0.369
+     - 0.267 / 0.285 / 0.300
    * - vbp, -50 mV / balance / +50 mV (V)
-     - 0.608 / 0.614 / 0.620
-     - 0.793 / 0.799 / 0.806
-     - 0.981 / 0.988 / 0.995
+     - 0.581 / 0.597 / 0.619
+     - 0.756 / 0.772 / 0.793
+     - 0.938 / 0.953 / 0.971
    * - vcm (V)
      - 0.540
      - 0.600
      - 0.660
    * - supply current at balance (uA)
-     - 13.9
-     - 19.1
-     - 25.5
+     - 15.5
+     - 21.9
+     - 29.7
    * - power at balance (uW)
-     - 15.0
-     - 23.0
-     - 33.7
+     - 16.7
+     - 26.2
+     - 39.2
    * - dvbn/dvctl, dvbp/dvctl over +-50 mV
-     - 0.113 / 0.121
-     - 0.124 / 0.136
-     - 0.130 / 0.142
+     - 0.347 / 0.381
+     - 0.339 / 0.365
+     - 0.333 / 0.336
    * - vctl offset for 10% / 90% of the tail on the tap side (mV)
-     - -59 / +59
-     - -79 / +79
-     - -97 / +97
+     - -85 / +84
+     - -118 / +117
+     - -151 / +149
    * - DC output resistance vbn / vbp / vcm (kohm)
-     - 50 / 55 / 32
-     - 41 / 46 / 30
-     - 34 / 39 / 27
+     - 33 / 39 / 32
+     - 27 / 32 / 30
+     - 23 / 27 / 27
    * - vcm -3 dB corner from vdd (kHz)
      - 211
      - 253
      - 309
    * - CPU time of the run (s)
-     - 2.0
-     - 1.9
-     - 1.8
+     - 1.5
+     - 1.2
+     - 1.1
 
-The tail stays in saturation with at least 236 mV beyond its Vdsat at
-ss_cold. The power at tt is 23 uW against the budget of 40 uW, of which the
+The tail stays in saturation with at least 180 mV beyond its Vdsat at
+ss_cold. The power at tt is 26 uW against the budget of 40 uW, of which the
 vcm string takes 12 uW.
 
 Start-up
@@ -198,25 +201,25 @@ out and ends ngspice with exit code 1.
      - 0
      - 0
    * - settle_zero_us
-     - 0.127
-     - 0.079
-     - 0.052
+     - 0.160
+     - 0.101
+     - 0.065
    * - settle_us (limit 5)
-     - 0.127
-     - 0.079
-     - 0.052
+     - 0.160
+     - 0.101
+     - 0.065
    * - supply at 90% of iref, 1 us / 100 us ramp (V)
-     - 1.04 / 0.92
+     - 1.07 / 0.92
      - 0.95 / 0.97
      - 0.99 / 1.00
    * - vbn / vbp / vcm within 1 mV, 1 us ramp (us after vdd crosses)
-     - 2.4 / 3.6 / 4.3
-     - 2.1 / 2.2 / 3.7
-     - 1.8 / 1.9 / 3.1
+     - 3.1 / 3.3 / 4.3
+     - 2.7 / 2.7 / 3.7
+     - 2.2 / 2.3 / 3.1
    * - CPU time of the run (s)
-     - 1.9
-     - 2.5
-     - 1.8
+     - 2.4
+     - 1.7
+     - 1.5
 
 On both ramps the reference reaches 90% before vdd reaches 1.08 V (the
 supply row is read from the printed ``t_ref_a`` and ``t_ref_b``). vbn, vbp
@@ -224,7 +227,7 @@ and vcm take longer than the reference because they charge their
 decoupling from the replica currents and the divider. Allow about 5 us
 after power-up before the bias levels are final.
 
-The same bench run on a netlist without MS3 fails at ss_cold, because the
+The same bench run on the first-cut netlist without MS3 failed at ss_cold, because the
 zero-current start never leaves that state. At tt and ff_hot the leakage
 of the reference starts it without help (``settle_zero_us`` of 2.9 and
 0.13), so a planted fault on the start-up circuit is caught at ss_cold

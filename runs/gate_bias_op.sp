@@ -29,8 +29,8 @@ op
 let tap = v(x1.tap)
 let lo = tap - 0.05
 let hi = tap + 0.05
-let wide_lo = tap - 0.15
-let wide_hi = tap + 0.15
+let wide_lo = tap - 0.3
+let wide_hi = tap + 0.3
 set tap = "$&tap"
 set lo = "$&lo"
 set hi = "$&hi"

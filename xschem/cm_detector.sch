@@ -40,34 +40,26 @@ C {devices/lab_pin.sym} 20 -290 0 1 {name=l19 sig_type=std_logic lab=sns}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l20 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l21 sig_type=std_logic lab=phi2}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {tracks in phi2 and holds the change at its end; small for low injection} 90 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -260 0 0 {name=CH model=cap_cmim w=2.582u l=2.582u m=1 spiceprefix=X}
+T {tracks in phi2 and holds the change at its end} 90 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -260 0 0 {name=CH model=cap_cmim w=4.47u l=4.47u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -290 0 1 {name=l23 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {10 fF hold, small against the 50 fF of sense capacitance to limit memory} 760 -270 0 0 0.25 0.25 {}
-T {pulsed transconductor} 0 -160 0 0 0.3 0.3 {}
+T {30 fF, large against the switch charge} 760 -270 0 0 0.25 0.25 {}
+T {transconductor} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MTL l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.06p ad=1.06p ps=7.06u pd=7.06u}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l26 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l26 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l27 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {two pmos replica units: about 2 uA of tail} 90 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=MTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 20 10 0 1 {name=l29 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l30 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} -20 40 0 0 {name=l31 sig_type=std_logic lab=phi1b}
-C {devices/lab_pin.sym} 20 40 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {gates the tail on during phi1 only} 90 30 0 0 0.25 0.25 {}
+T {two pmos replica units, about 3.5 uA at tt. Always on: a tail gated\nper phase left the mirror diode to start from zero each cycle and\nput a step on vctl} 90 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l33 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l34 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l35 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l35 sig_type=std_logic lab=hold2}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {4 um2 for about 2 mV of offset} 90 150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -95,7 +87,19 @@ C {devices/lab_pin.sym} 580 280 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {mirror output drives the loop filter} 690 270 0 0 0.25 0.25 {}
 T {loop filter} 0 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=CCTL model=cap_cmim w=8.165u l=8.165u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=CCTL model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l49 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {100 fF: sets the per-cycle loop gain with the tail current} 60 450 0 0 0.25 0.25 {}
+T {200 fF, sets the per-cycle loop gain with the tail current} 60 450 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=MT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {devices/lab_pin.sym} 1220 -290 0 1 {name=l51 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l52 sig_type=std_logic lab=hold2}
+C {devices/lab_pin.sym} 1180 -260 0 0 {name=l53 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 1220 -260 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {passes the held change on in phi1, so the\ntransconductor never sees the tracking in phi2} 1290 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -260 0 0 {name=CH2 model=cap_cmim w=4.47u l=4.47u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -290 0 1 {name=l55 sig_type=std_logic lab=hold2}
+C {devices/lab_pin.sym} 1900 -230 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {matched to CH} 1960 -270 0 0 0.25 0.25 {}

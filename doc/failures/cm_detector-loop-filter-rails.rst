@@ -1,20 +1,63 @@
-Loop filter runs to its limit
-=============================
+Common-mode loop without range
+==============================
 
 Symptom
-  In the cmloop bench the reservoir midpoint is already within 5 mV of its final value at the
-  first cycle, so no settling is measured. The authority run shows vctl jumping to about 0.45 to
-  0.5 V at tt within one cycle from any start between 0.2 and 0.4 V, while ``gate_bias`` steers
-  only within about 80 mV of 0.3 V.
+  In the first circuit the loop-filter voltage vctl ended at the edge of the steering range of
+  ``gate_bias`` at every corner (0.41 V at tt, 0.36 V at ss_cold, 0.37 V at ff_hot after ten
+  cycles from the operating point), and the cmloop bench could not start the reservoir midpoint
+  100 mV from vdd/2. From a loop-filter start of 0.2 V the midpoint started 34 mV from vdd/2 at
+  tt, and the bench refused the record.
 
 Cause
-  The integrator step is far too large: about 2 uA of tail on 100 fF for 11 ns gives a gain of
-  several volts per volt of hold-node change. The gated tail also starves the mirror diode in phi2,
-  so at each turn-on the output side charges the loop filter before the mirror pulls, which adds a
-  positive offset every cycle. A variant with the tail always on still railed in the authority run
-  and was not kept.
+  The loop had about a hundredth of the range that it needed. ``make authority`` on the first
+  circuit held vctl at the divider tap and 50 and 100 mV either side (schematic, six cycles from
+  the operating point, read in the last one). Over those 200 mV the midpoint at the end of
+  amplification moved by 16 mV at tt, 10 mV at ss_cold and 18 mV at ff_hot, and the output common
+  mode at the end of amplification by only -3.5, -2.7 and -4.4 mV. The detector releases its
+  sense node at the fall of phi1, while the outputs still sit at vcm, so it senses the output
+  common mode at the end of amplification against vcm. That error was -41 to -45 mV at tt and -54
+  to -58 mV at ff_hot, so the loop would have needed volts of vctl to null it.
+
+  Copies of the circuit with ideal switches in place of one switch cell at a time (tt) showed
+  where the error came from. With ideal ``tg_switch`` instances (S1 and S2) the output common
+  mode at the end of amplification was -9 mV instead of -37 mV. With ideal ``boot_switch``
+  instances the midpoint ended 2 mV from vdd/2 instead of 51 mV. The S2 pair was the largest
+  single cause: its 76 um pmos half against a 28 um nmos half put unequal turn-on charge and
+  junction capacitance on the two reservoir nodes, so the reservoir started each amplification
+  with a common-mode kick.
+
+  The first-cut integrator also added a step to vctl every cycle. Its tail was gated on in phi1
+  only, and the mirror diode had to charge from zero at each turn-on while the output side
+  already drove the loop filter.
+
+Attempts
+  1. The first-cut detector and integrator (gated tail, 10 fF hold, 100 fF loop filter), with the
+     first-cut ``gate_bias`` steering (Iref/6 of tail against fixed shares of Iref/4). The loop
+     sat at the edge of its steering range, and the midpoint started 34 mV from vdd/2 in the
+     cmloop bench at tt.
+  2. ``boot_switch`` recharges its bootstrap capacitor only after the gate is low. The gate step
+     fell from -79 to -70 mV at tt and the midpoint from -65 to -51 mV (cycle 10 from the
+     operating point), but vctl still ended at the edge of its range (0.40 V at tt).
+  3. Three changes together, each kept: the S2 nmos half widened from 28 to 55 um, which brings
+     the output common mode at the end of amplification to within about 10 mV of vcm at every
+     corner (-37, -32 and -54 mV before, at tt, ss_cold and ff_hot); the whole reference current
+     as steered tail with fixed shares of Iref/12, which moves (vbn + vbp)/2 by about 0.35 V/V near
+     the tap; and an integrator whose tail is always on, reading a second 30 fF hold node that is
+     loaded from the first in phi1, into a 200 fF loop filter. The loop now settles inside its
+     range at every corner. In the cmloop bench, started from vctl at 0 V, the midpoint comes
+     within 5 mV of its final value in 12, 24 and 10 cycles at tt, ss_cold and ff_hot, and ends
+     52, 36 and 68 mV below vdd/2 with vctl at 0.267, 0.279 and 0.257 V (schematic). The
+     midpoint starts only 62, 61 and 75 mV below vdd/2, so the bench still refuses the record.
+
+  Trials on copies that were not kept: replica devices offset by about 70 mV to centre the
+  midpoint (the loop moved it away again, because it nulls the output common mode), and the
+  wider steering with the first-cut integrator alone (it settled only because the integrator's
+  turn-on step happened to balance the output common-mode error, which grew to 58 mV at ff_hot).
 
 Fix
-  Open. The integrator needs a step of about 0.1 to 0.3 of the loop's authority: a smaller tail
-  or a larger loop filter, an output switch instead of a gated tail, and a reference side whose
-  level matches the sense node after its own reset. The loop rows stay in ``signoff/pending``.
+  Partly fixed. The loop works across cycles, but it settles where the output common mode at the
+  end of amplification equals vcm, which leaves the midpoint 36 to 68 mV below vdd/2, and its
+  range cannot set a 100 mV start. Both loop rows stay in ``signoff/pending`` with these figures.
+  Centring the midpoint needs the remaining gate step fixed at its cause (see *Gates step down
+  when phi1 falls*), and a 100 mV start needs an actuator with more range than the replica
+  currents give in weak inversion.
