@@ -74,3 +74,91 @@ fix taken into the design and the run or test that covers it in this project. A 
      - State the restart time in the datasheet, from a function-bench variant with a 1 ms
        pause at ff_hot.
      - Not built: listed in ``signoff/pending``.
+
+Review of the first whole circuit
+---------------------------------
+
+The findings below come from reading the first whole circuit with its inner nodes saved, and from
+a review of the changes to the plan that it led to. They continue the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Run or test that covers it
+   * - 9
+     - All four gates step 52 to 75 mV down when phi1 falls, and the outputs 45 to 68 mV below
+       vcm, so the loop is railed.
+     - fatal
+     - Partly fixed. ``boot_switch`` recharges its capacitor only after a delayed enb, which
+       takes the gate step at tt from -79 to -70 mV (nmos gates, cycle 10 from the operating
+       point), and the balanced S2 pair of finding 22 takes it to about -45 mV. A few millivolts
+       needs the channel charge of the last switches dealt with, see *Gates step down when phi1
+       falls*.
+     - Inner-node reading of a copy of the function bench, recorded in that note. The project's
+       row for the gate step is not built yet and is listed in ``signoff/pending``.
+   * - 10
+     - vbn settles slowly after power-up at ss_cold.
+     - serious
+     - Not investigated yet.
+     - Not built: listed in ``signoff/pending``.
+   * - 11
+     - The function bench at ss_cold reads a start-up transient.
+     - serious
+     - Not fixed yet. The ready time is not printed.
+     - Not built: listed in ``signoff/pending``.
+   * - 12
+     - Gain steps of 9.2 to 4.9 dB, because the source nodes float and share charge with the
+       smallest reservoirs.
+     - serious
+     - The reservoir is resized from the whole-circuit sweep (base 0.32 pF), which gives steps of
+       3.9 to 5.0 dB at every corner. The source-node precharge is not built yet.
+     - Gain bench; ``make cres-sweep`` (``runs/cres_sweep.sp``), recorded in *FIA core*.
+   * - 13
+     - The psrr and se_psrr operating points converge only through the transient fallback.
+     - minor
+     - Every bench but function and startup starts from a defined operating point, with the
+       phase generator's nodeset.
+     - The run logs of ``signoff run``.
+   * - 14
+     - 2.8 CPU-seconds per cycle and 237 CPU-minutes for the sign-off.
+     - serious
+     - Gain from held input levels instead of a tone, one period of ripple, shorter records.
+     - CPU time of each bench in the README.
+   * - 15 to 18
+     - Track request, bootstrap refresh in idle cycles, input common-mode steps and the source-node
+       droop after idle cycles.
+     - fatal to serious
+     - Not built yet: the circuit has no track request and no push-pull bias drive.
+     - Listed in ``signoff/pending``.
+   * - 19
+     - The CPU budget did not close.
+     - serious
+     - As 14.
+     - CPU table in the README.
+   * - 20
+     - Ready time depends on the sample rate and the ramp.
+     - minor
+     - Not built yet, as 11.
+     - Listed in ``signoff/pending``.
+   * - 21
+     - The first sample after a 30 mV step is 33% short at ss_cold, because the bench's SAR
+       return gates leave the previous sample on its capacitors.
+     - serious
+     - Not fixed yet.
+     - Listed in ``signoff/pending``.
+   * - 22
+     - Found in this project. The loop sensed the output common mode at the end of
+       amplification, which sat 41 to 58 mV below vcm from switch charge, while 200 mV of vctl
+       moved it by only 3 to 4 mV and the reservoir midpoint by 10 to 18 mV.
+     - fatal
+     - Partly fixed. A balanced S2 pair, the whole reference current as steered tail and an
+       always-on integrator let the loop settle inside its range at every corner. It settles where
+       the output common mode equals vcm, which leaves the midpoint 36 to 68 mV below vdd/2, and
+       it cannot start the midpoint 100 mV from vdd/2. See *Common-mode loop without range*.
+     - ``make authority`` (``runs/authority.sp``), recorded in *Common-mode loop*; the cmloop
+       bench.

@@ -1,0 +1,59 @@
+* godfia gain against reservoir size, whole circuit
+.include $ROOT/circuits/fia_core.spice
+.include $ROOT/circuits/tg_switch.spice
+.include $ROOT/circuits/boot_switch.spice
+.include $ROOT/circuits/phase_gen.spice
+.include $ROOT/circuits/cm_detector.spice
+.include $ROOT/circuits/gate_bias.spice
+.include $ROOT/circuits/godfia.spice
+.include $ROOT/benches/sar_load.spice
+
+.param cextra=0
+
+* supply, clock and SAR return as in the benches
+vsrc vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+vclk clk_s 0 pulse(0 {vdd} 12.45n 0.1n 0.1n 12.4n 25n)
+rclk clk_s clk 50
+vrst rst_s 0 pulse(0 {vdd} 6n 0.1n 0.1n 5n 25n)
+vrstb rstb_s 0 pulse({vdd} 0 6n 0.1n 0.1n 5n 25n)
+rrst rst_s rst 50
+rrstb rstb_s rstb 50
+xsar outp outn sarp sarn smp smpb rst rstb vcm vdd 0 sar_load
+
+* held differential input, +10 mV in cycles 4 to 7 and -10 mV in cycles 8 to 11
+vinp inp_s 0 pwl(0 {vdd/2} 93n {vdd/2} 93.1n {vdd/2+5m} 193n {vdd/2+5m} 193.1n {vdd/2-5m})
+vinn inn_s 0 pwl(0 {vdd/2} 93n {vdd/2} 93.1n {vdd/2-5m} 193n {vdd/2-5m} 193.1n {vdd/2+5m})
+rinp inp_s inp 500
+rinn inn_s inn 500
+
+* every segment off, the reservoir is the base plus cextra
+xdut vdd 0 clk inp inn 0 0 0 0 outp outn smp smpb phi1 vcm godfia
+xcx xdut.ctop xdut.cbot cap_cmim w={sqrt(cextra/1.5e-3)+1e-9} l={sqrt(cextra/1.5e-3)+1e-9}
+
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+save v(sarp) v(sarn) v(inp) v(inn)
+foreach c 1e-15 0.1e-12 0.2e-12 0.35e-12 0.55e-12 0.8e-12 1.2e-12 1.8e-12
+  alterparam cextra=$c
+  reset
+  tran 0.1n 310n
+  let dout = v(sarp) - v(sarn)
+  let din = v(inp) - v(inn)
+  meas tran op1 find dout at=179n
+  meas tran op2 find dout at=204n
+  meas tran on1 find dout at=279n
+  meas tran on2 find dout at=304n
+  meas tran ip1 find din at=162.3n
+  meas tran ip2 find din at=187.3n
+  meas tran in1 find din at=262.3n
+  meas tran in2 find din at=287.3n
+  let g = (op1 + op2 - on1 - on2) / (ip1 + ip2 - in1 - in2)
+  let g_db = 20*log10(abs(g))
+  echo "cextra = $c gain_db = $&g_db"
+end
+.endc
+.end
