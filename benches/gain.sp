@@ -1,4 +1,4 @@
-* godfia gain: the five settings in one transient, code stepped every 40 cycles
+* godfia gain: the five settings in one transient, each from held input levels
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice
@@ -8,15 +8,23 @@
 .include $ROOT/circuits/godfia.spice
 .include $ROOT/benches/sar_load.spice
 
-.param vin_amp=10m vin_f=1meg vin_stop=1 vin_cm={vdd/2}
+.param vin_amp=0 vin_f=1meg vin_stop=1 vin_cm={vdd/2}
 .param rip_amp=0 rip_f=1meg rip_start=1 vdd_start={vdd} t_ramp=1n
 .include $ROOT/benches/harness.spice
 
-* thermometer code, changed 1 ns after the rise of phi1 every 40 cycles
-vg1 g1_s 0 pwl(0 0 1.001u 0 1.0011u {vdd})
-vg2 g2_s 0 pwl(0 0 2.001u 0 2.0011u {vdd})
-vg3 g3_s 0 pwl(0 0 3.001u 0 3.0011u {vdd})
-vg4 g4_s 0 pwl(0 0 4.001u 0 4.0011u {vdd})
+* held input, each setting +10 mV for five cycles and -10 mV for five, from cycle 13
+* Each level changes 18 ns into the cycle before, so every sample of a level sees it whole.
+vheld vin_held 0 pwl(0 0 318n 0 318.1n 10m 443n 10m 443.1n -10m
++ 568n -10m 568.1n 10m 693n 10m 693.1n -10m
++ 818n -10m 818.1n 10m 943n 10m 943.1n -10m
++ 1068n -10m 1068.1n 10m 1193n 10m 1193.1n -10m
++ 1318n -10m 1318.1n 10m 1443n 10m 1443.1n -10m)
+
+* thermometer code, changed 1 ns after the rise of phi1 in cycles 23, 33, 43 and 53
+vg1 g1_s 0 pwl(0 0 576n 0 576.1n {vdd})
+vg2 g2_s 0 pwl(0 0 826n 0 826.1n {vdd})
+vg3 g3_s 0 pwl(0 0 1076n 0 1076.1n {vdd})
+vg4 g4_s 0 pwl(0 0 1326n 0 1326.1n {vdd})
 rg1 g1_s g1 1k
 rg2 g2_s g2 1k
 rg3 g3_s g3 1k
@@ -24,12 +32,17 @@ rg4 g4_s g4 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
 
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
+
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vcm) v(vdd) v(vdd_s) v(inp) v(inn)
-tran 0.1n 5.03u
+tran 0.1n 1.6u
+* supply power, cycles 54 to 63 at maximum gain
 let p_ip = v(vdd)*(v(vdd_s)-v(vdd))/1
-meas tran power_w avg p_ip from=4.025u to=5.025u
+meas tran power_w avg p_ip from=1.35u to=1.6u
 let power_uw = power_w*1e6
 print power_uw
 set wr_singlescale

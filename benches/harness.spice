@@ -1,6 +1,4 @@
-* Bench stimulus shared by the godfia benches
-* Set in the deck: vin_amp (differential peak), vin_f, vin_stop (input returns to its common mode),
-* vin_cm, rip_amp, rip_f, rip_start (supply ripple), vdd_start and t_ramp (power-up).
+* godfia bench stimulus
 
 * supply through the rail's own impedance
 vsrc vsrc 0 pwl(0 {vdd_start} {t_ramp} {vdd})
@@ -11,9 +9,10 @@ rsup vdd_s vdd 1
 vclk clk_s 0 pulse(0 {vdd} 12.45n 0.1n 0.1n 12.4n 25n)
 rclk clk_s clk 50
 
-* differential input through 500 ohm each side
-binp inp_s 0 v = {vin_cm} + {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0)
-binn inn_s 0 v = {vin_cm} - {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0)
+* differential input through 500 ohm each side, tone plus any held level on vin_held
+rheld vin_held 0 1meg
+binp inp_s 0 v = {vin_cm} + {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0) + v(vin_held)/2
+binn inn_s 0 v = {vin_cm} - {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0) - v(vin_held)/2
 rinp inp_s inp 500
 rinn inn_s inn 500
 

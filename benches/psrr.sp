@@ -1,4 +1,4 @@
-* godfia psrr: gain from a 1 MHz tone, then zero input with 20 mV of 1 MHz ripple on the rail
+* godfia psrr: gain from held input levels, then zero input with 20 mV of 1 MHz ripple on the rail
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice
@@ -8,9 +8,14 @@
 .include $ROOT/circuits/godfia.spice
 .include $ROOT/benches/sar_load.spice
 
-.param vin_amp=10m vin_f=1meg vin_stop=1.5u vin_cm={vdd/2}
-.param rip_amp=20m rip_f=1meg rip_start=1.5u vdd_start={vdd} t_ramp=1n
+* ripple from cycle 37, recorded over cycles 40 to 79
+.param vin_amp=0 vin_f=1meg vin_stop=1 vin_cm={vdd/2}
+.param rip_amp=20m rip_f=1meg rip_start=0.93u vdd_start={vdd} t_ramp=1n
 .include $ROOT/benches/harness.spice
+
+* held input, +10 mV in cycles 27 to 31 and -10 mV in cycles 32 to 36
+* Each level changes 18 ns into the cycle before, so every sample of a level sees it whole.
+vheld vin_held 0 pwl(0 0 668n 0 668.1n 10m 793n 10m 793.1n -10m 918n -10m 918.1n 0)
 
 * maximum gain
 vg g_s 0 {vdd}
@@ -21,10 +26,14 @@ rg4 g_s g4 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
 
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
+
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vdd) v(inp) v(inn)
-tran 0.1n 3.63u
+tran 0.1n 2.005u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(inp) v(inn) v(vdd)

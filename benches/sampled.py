@@ -12,6 +12,28 @@ READ_IN = 12.3e-9    # just before the fall of phi1, where the input is sampled
 READ_MID = 24.8e-9   # end of amplification
 START_OFFSET = (0.09, 0.11)   # the loop rows start the reservoir midpoint 100 mV from vdd/2
 
+# held input levels, +10 mV then -10 mV differential
+HOLD_CYCLES = 5
+HOLD_READS = 2
+HELD_STEP = 20e-3         # differential input step from the high level to the low one
+HELD_TOLERANCE = 0.1
+PSRR_HOLD = 27            # first cycle of the high level in the psrr, psrr10 and se_psrr records
+GAIN_HOLD = 13            # first cycle of the high level of setting 0 in the gain record
+SETTING_CYCLES = 10       # cycles of each setting in the gain record
+
+# supply ripple, whole periods in a 40-cycle record
+RIPPLE_RECORD = np.arange(40, 80)
+RIPPLE = 20e-3
+RIPPLE_TOLERANCE = 0.1
+RIPPLE_SHARE = 0.99
+
+# single-ended record, 1 MHz tone then 1 MHz ripple
+# The peer is AC coupled, so both gains are read from a tone at the ripple's frequency.
+SE_TONE_RECORD = np.arange(20, 60)
+SE_RIPPLE_RECORD = np.arange(63, 103)
+TONE = 10e-3
+TONE_TOLERANCE = 0.1
+
 
 class MeasureError(Exception):
     pass
@@ -75,14 +97,6 @@ def sndr_db(x, bin_index):
     return 10 * np.log10(signal / rest)
 
 
-def gain_db(out, inp, bin_index):
-    """Gain of a coherent tone; an inverted output fails, since godfia is non-inverting."""
-    ratio = tone(out, bin_index) / tone(inp, bin_index)
-    if ratio.real <= 0:
-        raise MeasureError(f"output tone is inverted or shifted (ratio {ratio:.3g})")
-    return 20 * np.log10(abs(ratio))
-
-
 def differential(columns, cycles, offset, plus, minus):
     return sample(columns, plus, cycles, offset) - sample(columns, minus, cycles, offset)
 
@@ -100,9 +114,10 @@ def settle_cycles(error, tolerance):
     return int(outside[-1] + 1), overshoot
 
 
-# bench records: cycles of each part and the tone bins
+# bench records
 def bench_function(columns):
-    cycles = np.arange(70, 150)
+    # the record starts once the bias and vcm have settled from power-up (about 5 us at ss_cold)
+    cycles = np.arange(200, 280)
     out = differential(columns, cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
     common = (sample(columns, "v(sarp)", cycles + 1, READ_OUT)
               + sample(columns, "v(sarn)", cycles + 1, READ_OUT)) / 2
@@ -113,28 +128,90 @@ def bench_function(columns):
     }
 
 
+def level_cycles(first):
+    """Cycles read at the end of the high level that starts at cycle first and of the low level
+    that follows it."""
+    high = np.arange(first + HOLD_CYCLES - HOLD_READS, first + HOLD_CYCLES)
+    return high, high + HOLD_CYCLES
+
+
+def held_step(columns, first):
+    """Differential output step and input step from the high held level to the low one, each the
+    mean of the last samples of its level. The input is read where it is sampled and the output
+    in the hold window of the next cycle."""
+    high, low = level_cycles(first)
+
+    def out(cycles):
+        return differential(columns, cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
+
+    def inp(cycles):
+        return differential(columns, cycles, READ_IN, "v(inp)", "v(inn)")
+
+    step_in = np.mean(inp(high)) - np.mean(inp(low))
+    if not abs(step_in - HELD_STEP) <= HELD_TOLERANCE * HELD_STEP:
+        raise MeasureError(f"held input step of {step_in * 1e3:.3g} mV from cycle {first}, "
+                           f"not {HELD_STEP * 1e3:.3g} mV")
+    out_high, out_low = out(high), out(low)
+    step_out = np.mean(out_high) - np.mean(out_low)
+    for cycles, values in ((high, out_high), (low, out_low)):
+        if np.ptp(values) > 0.01 * abs(step_out):
+            print(f"sampled: the output moves {np.ptp(values) * 1e3:.3g} mV between the samples "
+                  f"of cycles {cycles[0]} to {cycles[-1]}", file=sys.stderr)
+    return step_out, step_in
+
+
+def held_gain(columns, first):
+    """Differential gain from held input levels; an inverted output fails, since godfia is
+    non-inverting."""
+    step_out, step_in = held_step(columns, first)
+    ratio = step_out / step_in
+    if ratio <= 0:
+        raise MeasureError(f"output step is inverted (gain {ratio:.3g})")
+    return ratio
+
+
+def ripple_on_rail(columns, bin_index, record=RIPPLE_RECORD):
+    """Ripple tone on the rail over the record, as a peak amplitude. The record must hold the
+    ripple, and hold it as whole periods with no start transient: nearly all of its power other
+    than DC must sit in the tone's bin."""
+    rail = sample(columns, "v(vdd)", record, READ_IN)
+    amplitude = abs(tone(rail, bin_index))
+    if not abs(amplitude - RIPPLE) <= RIPPLE_TOLERANCE * RIPPLE:
+        raise MeasureError(f"ripple of {amplitude * 1e3:.3g} mV on the rail in bin {bin_index}, "
+                           f"not {RIPPLE * 1e3:.3g} mV")
+    share = len(rail) * amplitude ** 2 / 2 / np.sum((rail - np.mean(rail)) ** 2)
+    if share < RIPPLE_SHARE:
+        raise MeasureError(f"the rail record is not a coherent tone in bin {bin_index} "
+                           f"({share * 100:.1f}% of its power)")
+    return amplitude
+
+
+def ripple_gain(columns, bin_index, plus, minus=None, record=RIPPLE_RECORD):
+    """Gain from the rail ripple to an output (plus, or plus less minus) over the record."""
+    if minus is None:
+        out = sample(columns, plus, record + 1, READ_OUT)
+    else:
+        out = differential(columns, record + 1, READ_OUT, plus, minus)
+    supply_gain = abs(tone(out, bin_index)) / ripple_on_rail(columns, bin_index, record)
+    if supply_gain <= 0:
+        raise MeasureError("no ripple reached the output record")
+    return supply_gain
+
+
 def bench_gain(columns):
     figures = {}
     for setting in range(5):
-        cycles = np.arange(40 * setting, 40 * setting + 40)
-        out = differential(columns, cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
-        inp = differential(columns, cycles, READ_IN, "v(inp)", "v(inn)")
-        figures[f"gain{setting}_db"] = gain_db(out, inp, 1)
+        gain = held_gain(columns, GAIN_HOLD + SETTING_CYCLES * setting)
+        figures[f"gain{setting}_db"] = 20 * np.log10(gain)
     steps = np.diff([figures[f"gain{s}_db"] for s in range(5)])
     figures["step_min_db"] = float(np.min(steps))
     figures["step_max_db"] = float(np.max(steps))
     return figures
 
 
-def supply_rejection(columns, tone_cycles, ripple_cycles, ripple_bin):
-    out = differential(columns, tone_cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
-    inp = differential(columns, tone_cycles, READ_IN, "v(inp)", "v(inn)")
-    gain = abs(tone(out, 1) / tone(inp, 1))
-    ripple_out = differential(columns, ripple_cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
-    ripple = sample(columns, "v(vdd)", ripple_cycles, READ_IN)
-    supply_gain = abs(tone(ripple_out, ripple_bin)) / abs(tone(ripple, ripple_bin))
-    if supply_gain <= 0:
-        raise MeasureError("no ripple reached the output record")
+def supply_rejection(columns, ripple_bin):
+    gain = held_gain(columns, PSRR_HOLD)
+    supply_gain = ripple_gain(columns, ripple_bin, "v(sarp)", "v(sarn)")
     return {
         "gain_db": 20 * np.log10(gain),
         "supply_gain_db": 20 * np.log10(supply_gain),
@@ -143,29 +220,36 @@ def supply_rejection(columns, tone_cycles, ripple_cycles, ripple_bin):
 
 
 def bench_psrr(columns):
-    return supply_rejection(columns, np.arange(20, 60), np.arange(64, 144), 2)
+    return supply_rejection(columns, 1)
 
 
 def bench_psrr10(columns):
-    return supply_rejection(columns, np.arange(20, 60), np.arange(64, 144), 20)
+    return supply_rejection(columns, 10)
 
 
-def single_ended_rejection(columns, output, tone_cycles, ripple_cycles):
-    inp = differential(columns, tone_cycles, READ_IN, "v(inp)", "v(inn)")
-    gain = abs(tone(sample(columns, output, tone_cycles + 1, READ_OUT), 1) / tone(inp, 1))
-    ripple_out = sample(columns, output, ripple_cycles + 1, READ_OUT)
-    ripple = sample(columns, "v(vdd)", ripple_cycles, READ_IN)
-    supply_gain = abs(tone(ripple_out, 2)) / abs(tone(ripple, 2))
-    return 20 * np.log10(gain / supply_gain)
+def single_ended_rejection(columns, output, sign=None):
+    """Single-ended gain of one output for the 1 MHz tone over its gain from the 1 MHz ripple, in
+    dB. With a sign, the output must follow the tone in phase (1) or inverted (-1)."""
+    inp = tone(differential(columns, SE_TONE_RECORD, READ_IN, "v(inp)", "v(inn)"), 1)
+    if not abs(abs(inp) - TONE) <= TONE_TOLERANCE * TONE:
+        raise MeasureError(f"input tone of {abs(inp) * 1e3:.3g} mV, not {TONE * 1e3:.3g} mV")
+    ratio = tone(sample(columns, output, SE_TONE_RECORD + 1, READ_OUT), 1) / inp
+    if sign is not None and ratio.real * sign <= 0:
+        raise MeasureError(f"{output} does not follow the tone with its expected sign "
+                           f"(ratio {ratio:.3g})")
+    supply_gain = ripple_gain(columns, 1, output, record=SE_RIPPLE_RECORD)
+    return 20 * np.log10(abs(ratio) / supply_gain)
 
 
 def bench_se_psrr(columns):
-    tone_cycles, ripple_cycles = np.arange(20, 60), np.arange(64, 144)
+    """Single-ended rejection of each output of the amplifier and of the peer; the advantage is
+    the amplifier's rejection less the peer's at each output, at the output where it is smaller."""
     figures = {}
     advantage = []
-    for side in "pn":
-        amplifier = single_ended_rejection(columns, f"v(sar{side})", tone_cycles, ripple_cycles)
-        peer = single_ended_rejection(columns, f"v(peer_sar{side})", tone_cycles, ripple_cycles)
+    # the amplifier is non-inverting; the phase of the peer's gain is set by its coupling
+    for side, sign in (("p", 1), ("n", -1)):
+        amplifier = single_ended_rejection(columns, f"v(sar{side})", sign)
+        peer = single_ended_rejection(columns, f"v(peer_sar{side})")
         figures[f"se_{side}_db"] = amplifier
         figures[f"peer_se_{side}_db"] = peer
         advantage.append(amplifier - peer)

@@ -32,6 +32,67 @@ def held(values_by_cycle, offset):
     return vector
 
 
+def windowed(values_by_cycle, start, stop, other):
+    """Value k from start to stop into cycle k and other elsewhere: a vector that is right only
+    near the instant where a bench should read it."""
+    values = np.asarray(values_by_cycle, dtype=float)
+
+    def vector(time):
+        index = np.floor(time / sampled.PERIOD).astype(int)
+        phase = time - index * sampled.PERIOD
+        value = values[np.clip(index, 0, len(values) - 1)]
+        return np.where((phase >= start) & (phase < stop), value, other)
+    return vector
+
+
+def held_levels(firsts, cycles):
+    """Differential input by cycle: +10 mV for five cycles from each first cycle, then -10 mV for
+    five, zero elsewhere."""
+    levels = np.zeros(cycles)
+    for first in firsts:
+        levels[first:first + 5] = 10e-3
+        levels[first + 5:first + 10] = -10e-3
+    return levels
+
+
+def unsettled(firsts, cycles, size=0.05):
+    """A disturbance on the first three cycles of each level and on the cycle after both levels,
+    so that reading any samples but the last two of a level gives another answer."""
+    disturbance = np.zeros(cycles)
+    for first in firsts:
+        for k in (0, 1, 2, 5, 6, 7, 10):
+            if first + k < cycles:
+                disturbance[first + k] = size * (1 + k)
+    return disturbance
+
+
+def input_vectors(levels):
+    """inp and inn, right only late in phi1, where the input is sampled."""
+    return {
+        "v(inp)": windowed(0.6 + levels / 2, 8e-9, 12.5e-9, 0.6),
+        "v(inn)": windowed(0.6 - levels / 2, 8e-9, 12.5e-9, 0.6),
+    }
+
+
+def output_vector(amplified):
+    """An output that holds the result of amplifying in cycle k early in cycle k + 1, in the hold
+    window of the SAR, and sits at the reset level elsewhere."""
+    return windowed(0.6 + np.concatenate([[0.0], amplified]), 0.5e-9, 6e-9, 0.6)
+
+
+def rail(frequency, start=0.93e-6, amplitude=20e-3):
+    """The rail with ripple switched on at start."""
+    def vector(time):
+        on = time > start
+        return 1.2 + amplitude * np.sin(2 * np.pi * frequency * (time - start)) * on
+    return vector
+
+
+def rail_by_cycle(vector, cycles):
+    """The ripple of a rail vector where the benches read it, by cycle."""
+    return vector(np.arange(cycles) * sampled.PERIOD + sampled.READ_IN) - 1.2
+
+
 def test_tone_gives_peak_amplitude():
     n = 40
     x = 0.3 + 0.02 * np.sin(2 * np.pi * 3 * np.arange(n) / n + 0.4)
@@ -45,39 +106,10 @@ def test_sndr_of_tone_with_known_harmonic():
     assert sampled.sndr_db(x, 2) == pytest.approx(40.0, abs=1e-6)
 
 
-def test_gain_and_inverted_output():
-    n = 40
-    x = 0.01 * np.sin(2 * np.pi * np.arange(n) / n)
-    assert sampled.gain_db(5 * x, x, 1) == pytest.approx(20 * np.log10(5), abs=1e-9)
-    with pytest.raises(sampled.MeasureError):
-        sampled.gain_db(-5 * x, x, 1)
-
-
 def test_sample_reads_the_hold_instant(tmp_path):
     columns = write_samples(tmp_path, {"v(a)": lambda t: t}, 10)
     got = sampled.sample(columns, "v(a)", np.arange(3), sampled.READ_OUT)
     assert got == pytest.approx(np.arange(3) * sampled.PERIOD + 4e-9, abs=1e-15)
-
-
-def test_gain_bench_steps_and_order(tmp_path):
-    cycles = 202
-    input_values = 0.01 * np.sin(2 * np.pi * np.arange(cycles) / 40)
-    gains = np.repeat([1.0, 2.0, 3.0, 5.0, 9.0], 40)
-    gains = np.concatenate([gains, [9.0, 9.0]])
-    output = gains[:-1] * input_values[:-1]
-    output = np.concatenate([[0.0], output, [0.0]])
-    columns = write_samples(tmp_path, {
-        "v(sarp)": held(output / 2, 0.0),
-        "v(sarn)": held(-output / 2, 0.0),
-        "v(inp)": held(input_values / 2, -12.5e-9),
-        "v(inn)": held(-input_values / 2, -12.5e-9),
-    }, cycles)
-    figures = sampled.bench_gain(columns)
-    expected = 20 * np.log10([1.0, 2.0, 3.0, 5.0, 9.0])
-    for setting in range(5):
-        assert figures[f"gain{setting}_db"] == pytest.approx(expected[setting], abs=1e-6)
-    assert figures["step_min_db"] == pytest.approx(np.min(np.diff(expected)), abs=1e-6)
-    assert figures["step_max_db"] == pytest.approx(np.max(np.diff(expected)), abs=1e-6)
 
 
 def test_settle_and_overshoot():
@@ -92,28 +124,6 @@ def test_settle_fails_when_never_settled():
         sampled.settle_cycles(0.1 * np.ones(20), 5e-3)
 
 
-@pytest.mark.parametrize("better", ["p", "n"])
-def test_single_ended_advantage_takes_the_worse_side(tmp_path, better):
-    cycles = 146
-    index = np.arange(cycles)
-    signal = np.where(index < 60, 0.01 * np.sin(2 * np.pi * index / 40), 0.0)
-    ripple = np.where(index >= 60, 0.02 * np.sin(2 * np.pi * 2 * index / 80), 0.0)
-    leak = {"p": 0.01 if better == "p" else 0.1, "n": 0.1 if better == "p" else 0.01}
-    vectors = {
-        "v(inp)": held(signal / 2, -12.5e-9),
-        "v(inn)": held(-signal / 2, -12.5e-9),
-        "v(vdd)": held(1.2 + ripple, -12.5e-9),
-    }
-    for side, sign in (("p", 1), ("n", -1)):
-        out = sign * 2 * signal / 2 + leak[side] * ripple
-        vectors[f"v(sar{side})"] = held(np.concatenate([[0.0], out]), 0.0)
-        peer = sign * signal / 2 + 0.5 * ripple
-        vectors[f"v(peer_sar{side})"] = held(np.concatenate([[0.0], peer]), 0.0)
-    figures = sampled.bench_se_psrr(write_samples(tmp_path, vectors, cycles))
-    worse = 20 * np.log10((1.0 / 0.1) / (0.5 / 0.5))
-    assert figures["advantage_db"] == pytest.approx(worse, abs=0.05)
-
-
 def test_missing_file_fails(tmp_path):
     assert sampled.main(["gain", "--dir", str(tmp_path)]) == 1
 
@@ -121,6 +131,25 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails():
     with pytest.raises(sampled.MeasureError):
         sampled.load(os.path.join(CASES, "garbled_samples.txt"))
+
+
+def test_function_reads_the_settled_record(tmp_path):
+    cycles = 282
+    index = np.arange(cycles)
+    position = index - 201
+    settled = position >= 0
+    tone = 0.1 * np.sin(2 * np.pi * 2 * position / 80) + 0.001 * np.sin(2 * np.pi * 6 * position / 80)
+    difference = np.where(settled, tone, 0.5 * (-1.0) ** index)
+    common = np.where(settled, 0.62, 0.3)
+    columns = write_samples(tmp_path, {
+        "v(sarp)": held(common + difference / 2, 0.0),
+        "v(sarn)": held(common - difference / 2, 0.0),
+        "v(vcm)": lambda t: 0.6 + 0 * t,
+        "v(vdd)": lambda t: 1.2 + 0 * t,
+    }, cycles)
+    figures = sampled.bench_function(columns)
+    assert figures["sndr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["ocm_error_mv"] == pytest.approx(20.0, abs=1e-6)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -150,3 +179,241 @@ def test_cmloop_from_100_mv(tmp_path, sign):
 def test_cmloop_refuses_a_small_start(tmp_path):
     with pytest.raises(sampled.MeasureError):
         sampled.bench_cmloop(loop_record(tmp_path, 0.03))
+
+
+# held-level gain: the bench holds the levels of setting s from cycle 13 + 10 s and runs 64 cycles
+GAIN_CYCLES = 64
+GAIN_FIRSTS = [13, 23, 33, 43, 53]
+
+
+def gain_record(folder, gains, offset=3e-3):
+    """The gain bench's record: setting s amplifies by gains[s] from its first cycle on."""
+    levels = held_levels(GAIN_FIRSTS, GAIN_CYCLES)
+    gain_by_cycle = np.full(GAIN_CYCLES, gains[0])
+    for setting, first in enumerate(GAIN_FIRSTS):
+        gain_by_cycle[first:] = gains[setting]
+    amplified = gain_by_cycle * levels + offset + unsettled(GAIN_FIRSTS, GAIN_CYCLES)
+    vectors = input_vectors(levels)
+    vectors["v(sarp)"] = output_vector(amplified / 2)
+    vectors["v(sarn)"] = output_vector(-amplified / 2)
+    return write_samples(folder, vectors, GAIN_CYCLES)
+
+
+@pytest.mark.parametrize("gains", [[0.3, 0.9, 2.0, 4.0, 7.0], [0.3, 0.5, 1.2, 3.5, 7.0]])
+def test_gain_bench_settings_and_steps(tmp_path, gains):
+    # the largest step comes first in one set and last in the other, the smallest the other way
+    figures = sampled.bench_gain(gain_record(tmp_path, gains))
+    expected = 20 * np.log10(gains)
+    for setting in range(5):
+        assert figures[f"gain{setting}_db"] == pytest.approx(expected[setting], abs=1e-6)
+    assert figures["step_min_db"] == pytest.approx(np.min(np.diff(expected)), abs=1e-6)
+    assert figures["step_max_db"] == pytest.approx(np.max(np.diff(expected)), abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_gain_bench_reads_only_the_settled_samples(tmp_path, monkeypatch, shift):
+    # the same record read one cycle early or late gives another answer or none
+    columns = gain_record(tmp_path, [0.3, 0.9, 2.0, 4.0, 7.0])
+    monkeypatch.setattr(sampled, "GAIN_HOLD", sampled.GAIN_HOLD + shift)
+    try:
+        figures = sampled.bench_gain(columns)
+    except sampled.MeasureError:
+        return
+    assert abs(figures["gain4_db"] - 20 * np.log10(7.0)) > 0.1
+
+
+def test_gain_fails_on_an_inverted_output(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_gain(gain_record(tmp_path, [-0.3, -0.9, -2.0, -4.0, -7.0]))
+
+
+def test_gain_fails_without_the_input_step(tmp_path):
+    vectors = {
+        "v(inp)": lambda t: 0.6 + 0 * t,
+        "v(inn)": lambda t: 0.6 + 0 * t,
+        "v(sarp)": lambda t: 0.6 + 0 * t,
+        "v(sarn)": lambda t: 0.6 + 0 * t,
+    }
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_gain(write_samples(tmp_path, vectors, GAIN_CYCLES))
+
+
+def test_gain_fails_on_a_halved_input_step(tmp_path):
+    # inputs of 2.5 mV each side in place of 5 mV
+    levels = held_levels(GAIN_FIRSTS, GAIN_CYCLES) / 2
+    vectors = input_vectors(levels)
+    vectors["v(sarp)"] = output_vector(7 * levels / 2)
+    vectors["v(sarn)"] = output_vector(-7 * levels / 2)
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_gain(write_samples(tmp_path, vectors, GAIN_CYCLES))
+
+
+# supply rejection: the benches hold the levels from cycle 27, start the ripple 0.93 us in, record
+# it over cycles 40 to 79 and run 81 cycles
+PSRR_CYCLES = 81
+PSRR_FIRSTS = [27]
+RECORD_START = 40
+
+
+def output_pair(gain, supply_gain, ripple, offset=3e-3, balance=0.5):
+    """Outputs for a differential gain and a differential supply gain; balance is the share of
+    the differential output that outp carries."""
+    levels = held_levels(PSRR_FIRSTS, PSRR_CYCLES)
+    amplified = gain * levels + supply_gain * ripple + offset + unsettled(PSRR_FIRSTS, PSRR_CYCLES)
+    # a start transient just before the record, which the record must leave out
+    amplified[RECORD_START - 1] += 0.05
+    return {
+        "v(sarp)": output_vector(balance * amplified),
+        "v(sarn)": output_vector((balance - 1) * amplified),
+    }
+
+
+def psrr_record(folder, frequency, gain=7.0, supply_gain=4e-3, vdd=None):
+    vdd = vdd or rail(frequency)
+    ripple = rail_by_cycle(vdd, PSRR_CYCLES)
+    vectors = input_vectors(held_levels(PSRR_FIRSTS, PSRR_CYCLES))
+    vectors.update(output_pair(gain, supply_gain, ripple))
+    vectors["v(vdd)"] = vdd
+    return write_samples(folder, vectors, PSRR_CYCLES)
+
+
+@pytest.mark.parametrize("bench, frequency", [("psrr", 1e6), ("psrr10", 10e6)])
+def test_psrr_known_answer(tmp_path, bench, frequency):
+    figures = sampled.BENCHES[bench](psrr_record(tmp_path, frequency))
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(7.0), abs=1e-6)
+    assert figures["supply_gain_db"] == pytest.approx(20 * np.log10(4e-3), abs=1e-4)
+    assert figures["psrr_diff_db"] == pytest.approx(20 * np.log10(7.0 / 4e-3), abs=1e-4)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_psrr_reads_only_the_settled_samples(tmp_path, monkeypatch, shift):
+    columns = psrr_record(tmp_path, 1e6)
+    monkeypatch.setattr(sampled, "PSRR_HOLD", sampled.PSRR_HOLD + shift)
+    try:
+        figures = sampled.bench_psrr(columns)
+    except sampled.MeasureError:
+        return
+    assert abs(figures["gain_db"] - 20 * np.log10(7.0)) > 0.1
+
+
+@pytest.mark.parametrize("bench, frequency", [("psrr", 10e6), ("psrr10", 1e6)])
+def test_psrr_fails_on_the_other_ripple(tmp_path, bench, frequency):
+    # each bench finds no ripple in its bin when the rail carries the other bench's ripple
+    with pytest.raises(sampled.MeasureError):
+        sampled.BENCHES[bench](psrr_record(tmp_path, frequency))
+
+
+def test_psrr_fails_without_ripple(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, vdd=rail(1e6, amplitude=0.0)))
+
+
+def test_psrr_fails_on_a_ripple_that_starts_in_the_record(tmp_path):
+    late = rail(1e6, start=55 * sampled.PERIOD)
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, vdd=late))
+
+
+def test_psrr_fails_on_a_rail_that_is_not_one_tone(tmp_path):
+    # the right ripple in its bin, and as much again at 3 MHz
+    def vdd(time):
+        return rail(1e6)(time) + 20e-3 * np.sin(2 * np.pi * 3e6 * time)
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, vdd=vdd))
+
+
+def test_psrr_fails_on_an_inverted_output(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, gain=-7.0))
+
+
+def test_psrr_fails_on_a_short_record(tmp_path):
+    vdd = rail(1e6)
+    ripple = rail_by_cycle(vdd, PSRR_CYCLES)
+    vectors = input_vectors(held_levels(PSRR_FIRSTS, PSRR_CYCLES))
+    vectors.update(output_pair(7.0, 4e-3, ripple))
+    vectors["v(vdd)"] = vdd
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_psrr(write_samples(tmp_path, vectors, 70))
+
+
+def test_psrr_fails_without_the_rail(tmp_path):
+    vectors = input_vectors(held_levels(PSRR_FIRSTS, PSRR_CYCLES))
+    vectors.update(output_pair(7.0, 4e-3, np.zeros(PSRR_CYCLES)))
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_psrr(write_samples(tmp_path, vectors, PSRR_CYCLES))
+
+
+# single-ended rejection against the peer: the bench records a 10 mV 1 MHz tone over cycles 20
+# to 59, starts the ripple 1.5 us in, records it over cycles 63 to 102 and runs 104 cycles
+SE_CYCLES = 104
+SE_RIPPLE_START = 1.5e-6
+
+
+def se_record(folder, amplifier, peer, tone_amplitude=10e-3):
+    """amplifier and peer give, for each side, the single-ended gain and the supply gain."""
+    index = np.arange(SE_CYCLES)
+    signal = np.where(index < 60, tone_amplitude * np.sin(2 * np.pi * index / 40), 0.0)
+    vdd = rail(1e6, start=SE_RIPPLE_START)
+    ripple = rail_by_cycle(vdd, SE_CYCLES)
+    vectors = input_vectors(signal)
+    vectors["v(vdd)"] = vdd
+    # disturbances just before each record, which the records must leave out
+    disturbance = np.zeros(SE_CYCLES)
+    disturbance[[19, 62]] = 0.05
+    for prefix, sides in (("", amplifier), ("peer_", peer)):
+        for side, (gain, supply_gain) in sides.items():
+            out = gain * signal + supply_gain * ripple + disturbance
+            vectors[f"v({prefix}sar{side})"] = output_vector(out)
+    return write_samples(folder, vectors, SE_CYCLES)
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_single_ended_advantage_takes_the_worse_side(tmp_path, worse):
+    # the amplifier's worse side is the other one, so only the difference at each side picks
+    # the right answer: advantages of 15 dB at the worse side and 23 dB at the other
+    other = "n" if worse == "p" else "p"
+    amplifier_db = {worse: 30.0, other: 25.0}
+    peer_db = {worse: 15.0, other: 2.0}
+    sign = {"p": 1, "n": -1}
+    amplifier = {s: (sign[s] * 3.5, sign[s] * 3.5 / 10 ** (amplifier_db[s] / 20)) for s in "pn"}
+    peer = {s: (-sign[s] * 1.6, 1.6 / 10 ** (peer_db[s] / 20)) for s in "pn"}
+    figures = sampled.bench_se_psrr(se_record(tmp_path, amplifier, peer))
+    for s in "pn":
+        assert figures[f"se_{s}_db"] == pytest.approx(amplifier_db[s], abs=1e-4)
+        assert figures[f"peer_se_{s}_db"] == pytest.approx(peer_db[s], abs=1e-4)
+    assert figures["advantage_db"] == pytest.approx(15.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_single_ended_sign_fails(tmp_path, side):
+    # an amplifier output that follows the tone with the wrong sign
+    amplifier = {"p": (3.5, 0.1), "n": (-3.5, 0.1)}
+    gain, supply_gain = amplifier[side]
+    amplifier[side] = (-gain, supply_gain)
+    peer = {"p": (-1.6, 1.0), "n": (1.6, 1.0)}
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_se_psrr(se_record(tmp_path, amplifier, peer))
+
+
+def test_single_ended_fails_on_a_halved_tone(tmp_path):
+    amplifier = {"p": (3.5, 0.1), "n": (-3.5, 0.1)}
+    peer = {"p": (-1.6, 1.0), "n": (1.6, 1.0)}
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_se_psrr(se_record(tmp_path, amplifier, peer, tone_amplitude=5e-3))
+
+
+def test_single_ended_fails_without_the_peer(tmp_path):
+    amplifier = {"p": (3.5, 0.1), "n": (-3.5, 0.1)}
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_se_psrr(se_record(tmp_path, amplifier, {}))
+
+
+@pytest.mark.parametrize("bench", sorted(sampled.BENCHES))
+def test_every_bench_fails_on_a_missing_file(tmp_path, bench):
+    assert sampled.main([bench, "--dir", str(tmp_path)]) == 1
+
+
+def test_truncated_file_fails():
+    with pytest.raises(sampled.MeasureError):
+        sampled.load(os.path.join(CASES, "truncated_samples.txt"))
