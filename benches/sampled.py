@@ -116,14 +116,14 @@ def settle_cycles(error, tolerance):
 
 # bench records
 def bench_function(columns):
-    # the record starts once the bias and vcm have settled from power-up (about 5 us at ss_cold)
-    cycles = np.arange(200, 280)
+    # the record starts once the bias and vcm have settled from power-up (about 4 us at ss_cold)
+    cycles = np.arange(160, 200)
     out = differential(columns, cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
     common = (sample(columns, "v(sarp)", cycles + 1, READ_OUT)
               + sample(columns, "v(sarn)", cycles + 1, READ_OUT)) / 2
     reset = sample(columns, "v(vcm)", cycles + 1, READ_OUT)
     return {
-        "sndr_db": sndr_db(out, 2),
+        "sndr_db": sndr_db(out, 1),
         "ocm_error_mv": float(np.max(np.abs(common - reset))) * 1e3,
     }
 

@@ -121,9 +121,10 @@ a review of the changes to the plan that it led to. They continue the table abov
    * - 13
      - The psrr and se_psrr operating points converge only through the transient fallback.
      - minor
-     - Every bench but function and startup starts from a defined operating point, with the
-       phase generator's nodeset.
-     - The run logs of ``signoff run``.
+     - Partly fixed. Every bench but function and startup sets the phase generator's nodeset,
+       and most runs converge by gmin stepping. Five of the eight psrr samples at tt and both
+       se_psrr runs still fall back to the transient operating point.
+     - The run logs of ``signoff run``; listed in ``signoff/pending``.
    * - 14
      - 2.8 CPU-seconds per cycle and 237 CPU-minutes for the sign-off.
      - serious

@@ -134,11 +134,11 @@ def test_garbled_file_fails():
 
 
 def test_function_reads_the_settled_record(tmp_path):
-    cycles = 282
+    cycles = 202
     index = np.arange(cycles)
-    position = index - 201
+    position = index - 161
     settled = position >= 0
-    tone = 0.1 * np.sin(2 * np.pi * 2 * position / 80) + 0.001 * np.sin(2 * np.pi * 6 * position / 80)
+    tone = 0.1 * np.sin(2 * np.pi * position / 40) + 0.001 * np.sin(2 * np.pi * 3 * position / 40)
     difference = np.where(settled, tone, 0.5 * (-1.0) ** index)
     common = np.where(settled, 0.62, 0.3)
     columns = write_samples(tmp_path, {
