@@ -37,44 +37,49 @@ of the specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ff_hot: 1.32 V, 8
 a corner at which the specification does not hold the row. Every unmet row stands in
 `signoff/pending` with its reason.
 
-Run: `signoff run signoff/godfia.toml` from `bash .ci/run` on a clean clone, commit 201d478 with the
-pending list of this commit. All figures are from the schematic. PSRR rows give the worst of eight
-fixed-seed mismatch samples.
+Run: `bash .ci/run` on a clean clone with an empty HOME, commit c26f0c4, which ended
+`SIGNOFF OPEN`. PSRR rows give the worst of eight fixed-seed mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Maximum-setting gain (gain4) | at least 15 dB | 17.04 dB | 16.47 dB | 18.24 dB | met |
-| Gain, settings 0 to 3 | | -10.29, -1.13, 6.26, 12.19 dB | -10.62, -1.13, 6.24, 12.05 dB | -9.16, 0.06, 7.46, 13.39 dB | monotonic |
-| Smallest gain step | at least 2.5 dB | 4.85 dB | 4.42 dB | 4.86 dB | met |
-| Largest gain step | at most 6.5 dB | 9.16 dB | 9.49 dB | 9.21 dB | pending |
-| Differential PSRR, 1 MHz ripple | at least 42 dB | 47.9 dB | 39.8 dB | 53.2 dB | pending (ss_cold) |
-| Single-ended rejection advantage over the peer | at least 20 dB | 16.3 dB | | | pending |
-| Peer current over amplifier current | 0.9 to 1.1 | 0.995 | | | met |
-| Power at 40 MHz, maximum gain | at most 300 uW | 101.6 uW | | | met |
-| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 53.4 dB | 12.9 dB | 57.1 dB | pending (ss_cold) |
-| Output common-mode error | at most 60 mV | 40.8 mV | 40.6 mV | 53.7 mV | met |
+| Maximum-setting gain (gain4) | at least 15 dB | 18.19 dB | 19.54 dB | 19.06 dB | met |
+| Gain, settings 0 to 3 | | -0.11, 4.93, 9.29, 13.78 dB | 1.38, 6.28, 11.09, 15.60 dB | 1.82, 5.95, 10.18, 14.66 dB | monotonic |
+| Smallest gain step | at least 2.5 dB | 4.36 dB | 3.94 dB | 4.13 dB | met |
+| Largest gain step | at most 6.5 dB | 5.04 dB | 4.90 dB | 4.48 dB | met |
+| Differential PSRR, 1 MHz ripple | at least 42 dB | 48.1 dB | 40.0 dB | 51.8 dB | pending (ss_cold) |
+| Single-ended rejection advantage over the peer | at least 20 dB | 17.4 dB | | | pending |
+| Peer current over amplifier current | 0.9 to 1.1 | 0.974 | | | met |
+| Power at 40 MHz, maximum gain | at most 300 uW | 116.9 uW | | | met |
+| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 74.1 dB | 38.1 dB | 73.6 dB | met |
+| Output common-mode error | at most 60 mV | 4.8 mV | 11.7 mV | 5.5 mV | met |
 | Loop settling from 100 mV, overshoot | 60 cycles, 25% | no record | no record | no record | pending |
-| Gate-bias start-up | at most 5 us | 0.079 us | 0.127 us | 0.052 us | met |
-| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 69.3 dB | 66.2 dB | 75.2 dB | met |
-| Maximum gain at tt (stretch) | at least 18 dB | 17.04 dB | | | missed |
+| Gate-bias start-up | at most 5 us | 0.101 us | 0.160 us | 0.065 us | met |
+| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 74.9 dB | 61.4 dB | 83.3 dB | met |
+| Maximum gain at tt (stretch) | at least 18 dB | 18.19 dB | | | met |
 | Noise, THD, model agreement, logic, flow | | | | | not built, pending |
 
-In that run the loop rows passed with settling in 2, 8 and 1 cycles, but the reservoir midpoint
-started only 34 mV (tt) from vdd/2, not the 100 mV that the rows state. The cmloop measurement now
-refuses such a record, so these rows stand in `signoff/pending`.
+The function figure is the SNDR of a transient, in which ngspice devices make no noise, so it
+holds distortion, settling and numerical error only. Its record starts at cycle 160 after
+power-up, once vcm and the bias nodes have settled.
+
+The common-mode loop settles inside its range at every corner, but it cannot start the reservoir
+midpoint 100 mV from vdd/2. From the low end of its range the midpoint starts 62, 61 and 75 mV
+below vdd/2 (tt, ss_cold, ff_hot), so the cmloop bench refuses the record. In that run the loop
+leaves the midpoint 50, 35 and 67 mV below vdd/2. Runs of the same bench outside sign-off, recorded
+in `doc/cm_loop.rst`, show it within 5 mV of its final value after 12, 24 and 10 cycles.
 
 Time of each bench in that run, as wall time per run with eight runs in parallel on 8 cores. The
-whole `signoff run` took 32 minutes (237 CPU-minutes), over the 30-minute aim.
+whole `.ci/run` took 29.8 minutes (198 run-minutes).
 
-| Bench | Runs | Longest run | All runs |
-|---|---|---|---|
-| gain | 3 | 560 s | 1618 s |
-| psrr | 24 | 419 s | 9375 s |
-| psrr10 | 3 | 405 s | 1169 s |
-| se_psrr | 1 | 494 s | 494 s |
-| function | 3 | 404 s | 1112 s |
-| cmloop | 3 | 201 s | 585 s |
-| startup | 3 | 2 s | 4 s |
+| Bench | Runs | Cycles per run | Longest run | All runs | Seconds per cycle |
+|---|---|---|---|---|---|
+| gain | 3 | 64 | 206 s | 606 s | 3.2 |
+| psrr | 24 | 80 | 329 s | 7155 s | 3.7 |
+| psrr10 | 3 | 80 | 266 s | 781 s | 3.3 |
+| se_psrr | 1 | 123 | 466 s | 466 s | 3.8 |
+| function | 3 | 201 | 695 s | 2029 s | 3.4 |
+| cmloop | 3 | 80 | 283 s | 835 s | 3.5 |
+| startup | 3 | | 2 s | 5 s | |
 
 ## Quick start
 
@@ -124,7 +129,8 @@ While designing, run one bench at one corner with
 | `make ron-sweep` | on-resistance of every mid-rail switch against node voltage | `doc/ron_sweep.rst` |
 | `make gate-bias-op` | gate_bias operating point with vctl at balance and 50 mV either side | `doc/gate_bias.rst` |
 | `make phase-timing` | the phase generator's timing table | `doc/phase_gen.rst` |
-| `make authority` | output common-mode drift over amplification against vctl | `doc/cm_loop.rst` |
+| `make authority` | midpoint and output common mode with the loop filter held at five voltages | `doc/cm_loop.rst` |
+| `make cres-sweep` | gain of the whole circuit against reservoir size | `doc/fia_core.rst` |
 
 ## Tools
 
