@@ -11,7 +11,7 @@ vctl steers the reference current in ``gate_bias`` between the nmos and pmos rep
 vctl raises vbn and vbp, so the nmos devices get stronger and the pmos devices weaker.
 
 The loop settles where the output common mode at the end of amplification equals vcm. It does
-so inside its range at every corner, but it leaves the reservoir midpoint 36 to 68 mV below vdd/2,
+so inside its range at every corner, but it leaves the reservoir midpoint 35 to 67 mV below vdd/2,
 and it cannot start the midpoint 100 mV from vdd/2, so both loop rows stay in ``signoff/pending``
 (see *Common-mode loop without range*).
 
@@ -31,24 +31,24 @@ figures come from ``scripts/run_deck.sh benches/cmloop.sp`` at each corner (sche
      - ff_hot
    * - midpoint in the first cycle, from vdd/2 (mV)
      - -61.2
-     - -61.8
+     - -61.7
      - -74.6
    * - largest distance from the final value (mV)
-     - 37.1
-     - 27.1
-     - 23.9
+     - 37.8
+     - 28.2
+     - 25.3
    * - final midpoint, from vdd/2 (mV)
-     - -35.9
-     - -51.6
-     - -68.3
+     - -35.2
+     - -50.4
+     - -66.9
    * - cycles until within 5 mV of the final value
      - 24
      - 12
-     - 10
+     - 11
    * - final vctl (V)
-     - 0.279
-     - 0.267
-     - 0.257
+     - 0.282
+     - 0.271
+     - 0.263
 
 Authority run
 -------------
@@ -72,20 +72,20 @@ reservoir against vdd/2, both at the end of amplification. Every figure comes fr
      - 0.200 / 0.300 / 0.400
      - 0.304 / 0.347 / 0.373
      - 0.738 / 0.763 / 0.805
-     - -64.7 / -37.2 / -10.8
-     - -3.4 / -10.4 / -17.4
+     - -64.7 / -37.2 / -10.7
+     - -3.3 / -10.3 / -17.3
    * - ss_cold
      - 0.170 / 0.270 / 0.370
      - 0.381 / 0.426 / 0.448
      - 0.560 / 0.578 / 0.602
-     - -61.3 / -37.5 / -19.7
-     - +5.3 / -5.6 / -13.5
+     - -61.2 / -37.4 / -19.7
+     - +5.6 / -5.3 / -13.2
    * - ff_hot
      - 0.230 / 0.330 / 0.430
      - 0.235 / 0.276 / 0.305
      - 0.916 / 0.940 / 0.977
      - -71.8 / -46.4 / -20.8
-     - -8.0 / -15.1 / -22.4
+     - -7.9 / -15.0 / -22.3
 
 Over 200 mV of vctl the midpoint moves by 42 to 54 mV and the output common mode by 14 to 19 mV.
 On the first circuit the same run gave 10 to 18 mV and 3 to 4 mV, with the output common mode 41

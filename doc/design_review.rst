@@ -159,7 +159,7 @@ a review of the changes to the plan that it led to. They continue the table abov
      - fatal
      - Partly fixed. A balanced S2 pair, the whole reference current as steered tail and an
        always-on integrator let the loop settle inside its range at every corner. It settles where
-       the output common mode equals vcm, which leaves the midpoint 36 to 68 mV below vdd/2, and
+       the output common mode equals vcm, which leaves the midpoint 35 to 67 mV below vdd/2, and
        it cannot start the midpoint 100 mV from vdd/2. See *Common-mode loop without range*.
      - ``make authority`` (``runs/authority.sp``), recorded in *Common-mode loop*; the cmloop
        bench.

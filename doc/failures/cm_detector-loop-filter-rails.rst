@@ -45,8 +45,8 @@ Attempts
      the tap; and an integrator whose tail is always on, reading a second 30 fF hold node that is
      loaded from the first in phi1, into a 200 fF loop filter. The loop now settles inside its
      range at every corner. In the cmloop bench, started from vctl at 0 V, the midpoint comes
-     within 5 mV of its final value in 12, 24 and 10 cycles at tt, ss_cold and ff_hot, and ends
-     52, 36 and 68 mV below vdd/2 with vctl at 0.267, 0.279 and 0.257 V (schematic). The
+     within 5 mV of its final value in 12, 24 and 11 cycles at tt, ss_cold and ff_hot, and ends
+     50, 35 and 67 mV below vdd/2 with vctl at 0.271, 0.282 and 0.263 V (schematic). The
      midpoint starts only 62, 61 and 75 mV below vdd/2, so the bench still refuses the record.
 
   Trials on copies that were not kept: replica devices offset by about 70 mV to centre the
@@ -56,7 +56,7 @@ Attempts
 
 Fix
   Partly fixed. The loop works across cycles, but it settles where the output common mode at the
-  end of amplification equals vcm, which leaves the midpoint 36 to 68 mV below vdd/2, and its
+  end of amplification equals vcm, which leaves the midpoint 35 to 67 mV below vdd/2, and its
   range cannot set a 100 mV start. Both loop rows stay in ``signoff/pending`` with these figures.
   Centring the midpoint needs the remaining gate step fixed at its cause (see *Gates step down
   when phi1 falls*), and a 100 mV start needs an actuator with more range than the replica

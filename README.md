@@ -66,7 +66,7 @@ The common-mode loop settles inside its range at every corner, but it cannot sta
 midpoint 100 mV from vdd/2. From the low end of its range the midpoint starts 62, 61 and 75 mV
 below vdd/2 (tt, ss_cold, ff_hot), so the cmloop bench refuses the record. In that run the loop
 leaves the midpoint 50, 35 and 67 mV below vdd/2. Runs of the same bench outside sign-off, recorded
-in `doc/cm_loop.rst`, show it within 5 mV of its final value after 12, 24 and 10 cycles.
+in `doc/cm_loop.rst`, show it within 5 mV of its final value after 12, 24 and 11 cycles.
 
 Time of each bench in that run, as wall time per run with eight runs in parallel on 8 cores. The
 whole `.ci/run` took 29.8 minutes (198 run-minutes).
