@@ -17,7 +17,7 @@ HOLD_CYCLES = 5
 HOLD_READS = 2
 HELD_STEP = 20e-3         # differential input step from the high level to the low one
 HELD_TOLERANCE = 0.1
-PSRR_HOLD = 27            # first cycle of the high level in the psrr, psrr10 and se_psrr records
+PSRR_HOLD = 27            # first cycle of the high level in the psrr and psrr10 records
 GAIN_HOLD = 13            # first cycle of the high level of setting 0 in the gain record
 SETTING_CYCLES = 10       # cycles of each setting in the gain record
 

@@ -9,23 +9,12 @@
 .include $ROOT/benches/sar_load.spice
 
 .param cextra=0
+.param vin_amp=0 vin_f=1meg vin_stop=1 vin_cm={vdd/2}
+.param rip_amp=0 rip_f=1meg rip_start=1 vdd_start={vdd} t_ramp=1n
+.include $ROOT/benches/harness.spice
 
-* supply, clock and SAR return as in the benches
-vsrc vdd_s 0 {vdd}
-rsup vdd_s vdd 1
-vclk clk_s 0 pulse(0 {vdd} 12.45n 0.1n 0.1n 12.4n 25n)
-rclk clk_s clk 50
-vrst rst_s 0 pulse(0 {vdd} 6n 0.1n 0.1n 5n 25n)
-vrstb rstb_s 0 pulse({vdd} 0 6n 0.1n 0.1n 5n 25n)
-rrst rst_s rst 50
-rrstb rstb_s rstb 50
-xsar outp outn sarp sarn smp smpb rst rstb vcm vdd 0 sar_load
-
-* held differential input, +10 mV in cycles 4 to 7 and -10 mV in cycles 8 to 11
-vinp inp_s 0 pwl(0 {vdd/2} 93n {vdd/2} 93.1n {vdd/2+5m} 193n {vdd/2+5m} 193.1n {vdd/2-5m})
-vinn inn_s 0 pwl(0 {vdd/2} 93n {vdd/2} 93.1n {vdd/2-5m} 193n {vdd/2-5m} 193.1n {vdd/2+5m})
-rinp inp_s inp 500
-rinn inn_s inn 500
+* held input, +10 mV in cycles 4 to 7 and -10 mV in cycles 8 to 11
+vheld vin_held 0 pwl(0 0 93n 0 93.1n 10m 193n 10m 193.1n -10m)
 
 * every segment off, the reservoir is the base plus cextra
 xdut vdd 0 clk inp inn 0 0 0 0 outp outn smp smpb phi1 vcm godfia
