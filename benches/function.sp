@@ -18,8 +18,9 @@ rg1 g1_s g1 1k
 rg2 g1_s g2 1k
 rg3 g1_s g3 1k
 rg4 g1_s g4 1k
+rtrk g1_s trk 1k
 
-xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

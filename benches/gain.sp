@@ -30,7 +30,11 @@ rg2 g2_s g2 1k
 rg3 g3_s g3 1k
 rg4 g4_s g4 1k
 
-xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+* amplify every cycle
+vtrk trk_s 0 {vdd}
+rtrk trk_s trk 1k
+
+xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
 * phase generator in its phase 1 state
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}

@@ -23,8 +23,9 @@ rg1 g_s g1 1k
 rg2 g_s g2 1k
 rg3 g_s g3 1k
 rg4 g_s g4 1k
+rtrk g_s trk 1k
 
-xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
 * phase generator in its phase 1 state
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}

@@ -35,6 +35,12 @@ TONE = 10e-3
 TONE_TOLERANCE = 0.1
 
 
+# track request: trk read in phi1, the phases in phi2
+READ_TRK = 6e-9
+READ_PHASE = 18.75e-9
+SETTLED_RUN = 3           # amplified cycles in a row before a sample counts as settled
+
+
 class MeasureError(Exception):
     pass
 
@@ -115,6 +121,49 @@ def settle_cycles(error, tolerance):
 
 
 # bench records
+def requested_cycles(columns):
+    """Cycles whose registered trk is high, and the phase errors: cycles whose phi2 or smp
+    disagrees with the request."""
+    time = column(columns, "time")
+    cycles = np.arange(int((time[-1] - READ_PHASE) // PERIOD) + 1)
+    supply = sample(columns, "v(vdd)", cycles, READ_TRK)
+    requested = sample(columns, "v(trk)", cycles, READ_TRK) > supply / 2
+    errors = 0
+    for name in ("v(smp)", "v(xdut.phi2)"):
+        errors += int(np.sum((sample(columns, name, cycles, READ_PHASE) > supply / 2) != requested))
+    return cycles[requested], errors
+
+
+def idle_gain_errors(amplified, out):
+    """Gain error in dB of each first sample after an idle run, against the median of the samples
+    that follow an unbroken run of amplified cycles."""
+    amplified = np.asarray(amplified)
+    run = np.ones(len(amplified), dtype=int)
+    for i in range(1, len(amplified)):
+        if amplified[i] == amplified[i - 1] + 1:
+            run[i] = run[i - 1] + 1
+    settled = out[run > SETTLED_RUN]
+    first = np.nonzero(np.diff(amplified) > 1)[0] + 1
+    if len(settled) == 0 or len(first) == 0:
+        raise MeasureError("the record holds no settled sample or no idle run")
+    reference = np.median(settled)
+    if reference <= 0 or np.any(out[first] <= 0):
+        raise MeasureError("a sample of the held level has the wrong sign")
+    return 20 * np.log10(out[first] / reference), amplified[first] - amplified[first - 1] - 1
+
+
+def bench_track(columns):
+    amplified, errors = requested_cycles(columns)
+    out = differential(columns, amplified + 1, READ_OUT, "v(sarp)", "v(sarn)")
+    error_db, idle = idle_gain_errors(amplified, out)
+    for cycles, error in zip(idle, error_db):
+        print(f"sampled: first sample after {cycles} idle cycles off by {error:+.3f} dB", file=sys.stderr)
+    return {
+        "phase_errors": errors,
+        "idle_gain_error_db": float(np.max(np.abs(error_db))),
+    }
+
+
 def bench_function(columns):
     # the record starts once the bias and vcm have settled from power-up (about 4 us at ss_cold)
     cycles = np.arange(160, 200)
@@ -286,6 +335,7 @@ BENCHES = {
     "gain": bench_gain,
     "psrr": bench_psrr,
     "psrr10": bench_psrr10,
+    "track": bench_track,
 }
 
 

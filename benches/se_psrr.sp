@@ -22,12 +22,13 @@ rg1 g_s g1 1k
 rg2 g_s g2 1k
 rg3 g_s g3 1k
 rg4 g_s g4 1k
+rtrk g_s trk 1k
 
 * peer current sensed in its own branch
 * The amplifier's current is the rail current less the peer's. A sense source in the amplifier's
 * branch as well made the operating point at tt fall back to the transient one.
 vipeer vdd vdd_peer 0
-xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
 * peer from the same sources into its own SAR network
 rpinp inp_s peer_inp 500

@@ -1,8 +1,8 @@
 * godfia top level
-.subckt godfia vdd vss clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm
+.subckt godfia vdd vss clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm
 
 * phases and bias
-xphase clk phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb vdd vss phase_gen
+xphase clk trk phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb pre preb vdd vss phase_gen
 xbias vctl vbn vbp vcm vdd vss gate_bias
 
 * core and common-mode detector
@@ -18,6 +18,11 @@ xs1b cbot vss phi1 phi1b vdd vss tg_switch wn=10u wp=0.15u
 * balance the pmos half's, so the outputs leave phi2 within about 10 mV of vcm, not 40 mV below.
 xs2t ctop srct phi2 phi2b vdd vss tg_switch wn=0.15u wp=76u
 xs2b cbot srcb phi2 phi2b vdd vss tg_switch wn=55u wp=0.15u
+
+* source nodes to the rails until phi2 starts, in cycles that amplify
+* They would otherwise droop towards the bias levels while S2 is open, by more the longer trk stays low.
+xmpre srct preb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnre srcb pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output reset to vcm, bootstrapped from the output side
 xrstp outp vcm phi1 phi1b vdd vss boot_switch w=1u
@@ -57,4 +62,6 @@ xcwphi1e phi1e vss cparasitic c=30f
 xcwphi1eb phi1eb vss cparasitic c=30f
 xcwphi2 phi2 vss cparasitic c=30f
 xcwphi2b phi2b vss cparasitic c=30f
+xcwpre pre vss cparasitic c=10f
+xcwpreb preb vss cparasitic c=10f
 .ends godfia

@@ -26,10 +26,10 @@ Devices
      - 25.8 um square, 1.0 pF
      - gate-node kT/C and about 0.9 coupling against the gate load
    * - CB1, CB2
-     - two anti-parallel halves, 0.32 pF in all
+     - two anti-parallel halves, 0.242 pF in all
      - lowest gain setting
    * - CS1A/B to CS4A/B
-     - 0.096, 0.175, 0.40 and 1.13 pF per segment
+     - 0.114, 0.209, 0.435 and 1.12 pF per segment
      - near-equal steps in dB, from the sweep below
    * - MS1T to MS4T, MS1B to MS4B
      - 1 to 8 um pmos, 0.5 to 4 um nmos
@@ -45,8 +45,9 @@ Gain against reservoir size
 segment switched off and an extra cap_cmim between the reservoir nodes, so the reservoir is the
 base plus that capacitor. Each point starts from the operating point and holds the differential
 input at +10 mV for four cycles and at -10 mV for four more, and the gain is read from the last
-two samples of each level. The table was recorded with the earlier 0.144 pF base, so its first
-column gives the whole reservoir (schematic).
+two samples of each level. Because the base sets the smallest reservoir that the sweep reaches,
+the table below was recorded on a copy of the circuit whose base was cut to 0.1 pF, with the
+source-node precharge in place. The first column gives the whole reservoir (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -55,44 +56,61 @@ column gives the whole reservoir (schematic).
      - tt (dB)
      - ss_cold (dB)
      - ff_hot (dB)
-   * - 0.144
-     - -30.8
-     - -25.8
-     - -20.8
-   * - 0.244
-     - -8.2
-     - -4.8
-     - -3.8
-   * - 0.344
-     - -0.6
+   * - 0.10
+     - -7.0
+     - -3.3
+     - -6.1
+   * - 0.15
+     - -3.0
+     - -0.3
+     - -1.8
+   * - 0.20
+     - 0.2
+     - 2.3
+     - 1.6
+   * - 0.25
      - 2.7
-     - 3.1
-   * - 0.494
-     - 5.1
-     - 8.1
-     - 8.2
-   * - 0.694
-     - 9.0
-     - 11.7
-     - 11.7
-   * - 0.944
-     - 11.7
-     - 14.2
-     - 14.2
-   * - 1.344
-     - 14.3
-     - 16.3
-     - 16.6
-   * - 1.944
-     - 16.5
-     - 18.1
-     - 18.6
+     - 4.6
+     - 4.1
+   * - 0.32
+     - 5.3
+     - 7.2
+     - 6.7
+   * - 0.40
+     - 7.5
+     - 9.5
+     - 8.8
+   * - 0.50
+     - 9.4
+     - 11.5
+     - 10.7
+   * - 0.65
+     - 11.5
+     - 13.6
+     - 12.7
+   * - 0.85
+     - 13.3
+     - 15.4
+     - 14.5
+   * - 1.10
+     - 14.9
+     - 16.9
+     - 16.1
+   * - 1.50
+     - 16.7
+     - 18.4
+     - 17.8
+   * - 2.10
+     - 18.3
+     - 19.8
+     - 19.3
 
-Below about 0.3 pF the gain collapses, because the inverter source nodes float during reset and
-take a large share of a small reservoir's charge when S2 closes. The settings were chosen by
-interpolating these curves in log CRES for steps of 4 to 5 dB at every corner, which gives
-totals of 0.32, 0.42, 0.59, 0.99 and 2.12 pF. The gain bench on the resized circuit gives the
-following figures (schematic, the gain bench run once at each corner outside sign-off).
+The settings were chosen
+by interpolating the tt curve for 4 dB steps below an unchanged maximum, which gives totals of
+0.242, 0.356, 0.565, 1.0 and 2.12 pF. Below about 0.2 pF the gain falls steeply, at about 50 dB
+per pF near the lowest setting, so the lowest setting is the one most sensitive to wiring on the
+reservoir nodes. The gain bench on the resized circuit gives the following figures (schematic,
+the gain bench run once at each corner outside sign-off).
 
 .. list-table::
    :header-rows: 1
@@ -102,25 +120,25 @@ following figures (schematic, the gain bench run once at each corner outside sig
      - ss_cold (dB)
      - ff_hot (dB)
    * - 0
-     - -0.11
-     - 1.38
-     - 1.82
+     - 2.48
+     - 5.52
+     - 3.92
    * - 1
-     - 4.93
-     - 6.28
-     - 5.95
+     - 6.58
+     - 9.54
+     - 8.02
    * - 2
-     - 9.29
-     - 11.09
-     - 10.18
+     - 10.62
+     - 13.51
+     - 11.98
    * - 3
-     - 13.78
-     - 15.60
-     - 14.66
+     - 14.51
+     - 17.03
+     - 15.77
    * - 4
-     - 18.19
-     - 19.54
-     - 19.06
+     - 18.27
+     - 20.04
+     - 19.48
 
-The steps lie between 3.9 and 5.0 dB at every corner. Each sweep run takes about 6 minutes of
-CPU time, and each gain run about 4.
+The steps lie between 3.0 and 4.1 dB at every corner. Each sweep point takes about 45 seconds of
+CPU time, and each gain run about 5 minutes.

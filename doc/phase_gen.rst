@@ -6,8 +6,10 @@ their copies. phi1 (reset and track) is high while clk is low, and phi2 (amplify
 clk is high. A cross-coupled NOR latch keeps them apart, because each NOR waits for the other
 phase to fall at its own output pin before it lets its phase rise. phi1e is phi1 with a fall about
 0.3 ns earlier, for the switches that must open before the reset switches. smp is a copy of phi2
-for the sampling switches of the SAR. Every output comes with its complement, and each pair
-crosses within 20 ps at every corner. The block uses only sg13_lv transistors (82 devices) and
+for the sampling switches of the SAR. The track request trk gates phi2 and smp, so a cycle with
+trk low has a reset phase and no amplification, while phi1 and phi1e keep running. pre and preb
+drive the source-node precharge in every cycle that amplifies. Every output comes with its
+complement, and each pair crosses within 25 ps at every corner. The block uses only sg13_lv transistors (82 devices) and
 no standard cells.
 
 Every figure on this page comes from the schematic netlist ``circuits/phase_gen.spice``.
@@ -17,12 +19,13 @@ Ports
 
 .. code-block:: spice
 
-   .subckt phase_gen clk phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb vdd vss
+   .subckt phase_gen clk trk phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb pre preb vdd vss
 
 ====== ========= =========== ======================================================
 Port   Direction Design load Use
 ====== ========= =========== ======================================================
 clk    input     3.2 fF      40 MHz clock at CMOS levels, high selects phi2
+trk    input                 registered track request, high lets phi2 and smp run
 phi1   output    300 fF      reset and track, also clocks the gain-control register
 phi1b  output    300 fF      complement of phi1
 phi1e  output    200 fF      phi1 with an earlier fall and the same or a later rise
@@ -31,6 +34,8 @@ phi2   output    300 fF      amplify
 phi2b  output    300 fF      complement of phi2
 smp    output    50 fF       copy of phi2 for the SAR sampling switches
 smpb   output    50 fF       complement of smp
+pre    output    10 fF       source precharge, from the clk rise until phi2 starts
+preb   output    10 fF       complement of pre
 vdd    inout                 supply, 1.08 to 1.32 V, pmos bulks
 vss    inout                 ground, nmos bulks
 ====== ========= =========== ======================================================
@@ -47,7 +52,9 @@ Latch
    phi2) gives phi1 and ``norb`` (clk inverted and a delayed phi1) gives phi2. The feedback is
    taken at the phi1 and phi2 output pins, so the gaps include the output edges. Two inverters
    with L = 0.2 um in the phi1 feedback set the phi1 fall to phi2 rise gap. The phi2 feedback uses
-   two minimum inverters.
+   two minimum inverters. trk, inverted, is a third input of ``norb`` (a 3.2 um series pmos and a
+   parallel nmos), so phi2 cannot rise in a cycle whose trk is low. trk must be stable from the
+   fall of clk until phi2 has risen, which a register clocked at the rise of phi1 gives.
 
 phi1 delay line
    Two minimum inverters between ``nora`` and the phi1 drivers have one long device each
@@ -58,6 +65,11 @@ phi1e gate
    ``nande`` combines clk inverted with phi1 taken after the delay line and one more inverter.
    Its fall follows clk directly and leads the phi1 fall by the delay line. Its rise comes from
    phi1, two stages after the phi1 drivers switch, so phi1e rises 80 to 190 ps after phi1.
+
+Precharge pulse
+   ``nandp`` combines the true clock, trk and the latch node x2, which falls three stages ahead of
+   phi2. pre therefore rises with clk, before the gates are released, and falls just before phi2
+   rises, so the source nodes are held at the rails until the reservoir takes them over.
 
 Output pairs
    Every output pair has two paths from one node. The true path has three inverters and the
@@ -73,26 +85,29 @@ Results
 The table holds the figures printed by ``runs/phase_timing.sp`` run with ``scripts/run_deck.sh``
 at each corner (``make phase-timing`` runs all three). The deck drives clk through 200 ohm with
 100 ps edges, loads every output with its design load (cap_cmim to vss), simulates 205 ns, and
-measures the cycle that starts after 100 ns. Times are between 50% crossings. Power is the average
+measures the cycle that starts after 100 ns, with trk held high and pre and preb loaded with
+10 fF. Times are between 50% crossings. Power is the average
 over the four whole cycles from 100 ns to 200 ns.
 
 ================================ ========= ========= ========= ===========================
 Figure                           tt        ss_cold   ff_hot    Limit
 ================================ ========= ========= ========= ===========================
 phi1 high (ns)                   12.17     11.89     12.31
-phi2 high (ns)                   11.75     11.37     11.93     10.35 to 12.65
-phi1e fall before phi1 fall (ns) 0.292     0.394     0.241     at least 0.15
-phi1 fall to phi2 rise (ns)      0.537     0.858     0.385     at least 0.25
+phi2 high (ns)                   11.73     11.33     11.91     10.35 to 12.65
+phi1e fall before phi1 fall (ns) 0.307     0.418     0.251     at least 0.15
+phi1 fall to phi2 rise (ns)      0.563     0.900     0.403     at least 0.25
 phi2 fall to phi1 rise (ns)      0.540     0.880     0.380     at least 0.25
-phi2 fall to smp fall (ns)       -0.088    -0.141    -0.064    below the previous row
-smp fall to phi1 rise (ns)       0.628     1.021     0.444     above 0
+phi2 fall to smp fall (ns)       -0.090    -0.143    -0.066    below the previous row
+smp fall to phi1 rise (ns)       0.629     1.023     0.445     above 0
 phi1 rise to phi1e rise (ns)     0.114     0.194     0.080     at least 0
-complement crossing, worst (ps)  10.4      19.0      9.6       a few tens of ps
-10-90 edge, slowest output (ps)  145       217       103       about 100 to 200 at ss_cold
+pre rise before phi1e fall (ns)  0.157     0.255     0.110     above 0
+pre fall after phi2 rise (ns)    -0.064    -0.096    -0.045    near 0
+complement crossing, worst (ps)  11.4      21.3      9.5       a few tens of ps
+10-90 edge, slowest output (ps)  146       217       103       about 100 to 200 at ss_cold
 phi1 while phi2 is high (mV)     0.01      0.01      0.03
-supply power (uW)                132.4     114.2     152.2     at most 110 at tt
+supply power (uW)                134.7     116.2     155.0     at most 110 at tt
 power into the loads (uW)        98.8      87.9      107.7
-power of the block itself (uW)   33.6      26.3      44.6
+power of the block itself (uW)   35.9      28.3      47.4
 clk input capacitance (fF)       3.2       3.0       3.3
 ================================ ========= ========= ========= ===========================
 
@@ -101,15 +116,15 @@ Every timing limit holds at every corner. The deck prints ``timing_ok = 1`` when
 
 The supply power at tt misses the 110 uW target. The loads alone take 98.8 uW at 1.2 V
 (1.715 pF switched once per cycle), which leaves 11 uW for the block, while drivers sized for
-200 ps edges at ss_cold take 33.6 uW. Nearly all of that charges the gates and drains of the
+200 ps edges at ss_cold take 35.9 uW. Nearly all of that charges the gates and drains of the
 drivers, so the target can only be met with drivers about three times smaller and much slower
 edges.
 
 At ss_cold the slowest edge is phi2b rising (217 ps). phi1, phi2 and their complements switch in
 202 to 217 ps, phi1e and phi1eb in 209 to 216 ps, smp and smpb in 197 to 210 ps.
 
-Each run takes about 90 to 100 s of CPU time on one thread (ngspice analysis time 99.6 s at tt,
-99.7 s at ss_cold and 86.0 s at ff_hot).
+Each run took 212 to 225 s of ngspice analysis time on one thread (212.2 s at tt, 224.5 s at
+ss_cold and 219.6 s at ff_hot), on a machine shared with other simulations.
 
 Using the block
 ---------------

@@ -18,8 +18,9 @@ rg1 g_s g1 1k
 rg2 g_s g2 1k
 rg3 g_s g3 1k
 rg4 g_s g4 1k
+rtrk g_s trk 1k
 
-xdut vdd 0 clk inp inn g1 g2 g3 g4 outp outn smp smpb phi1 vcm godfia
+xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
 * the loop is opened here: the integrator output is held at the divider tap plus an offset
 vhold vhold_s 0 {vdd/4 + offset}

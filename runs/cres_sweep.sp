@@ -17,7 +17,7 @@
 vheld vin_held 0 pwl(0 0 93n 0 93.1n 10m 193n 10m 193.1n -10m)
 
 * every segment off, the reservoir is the base plus cextra
-xdut vdd 0 clk inp inn 0 0 0 0 outp outn smp smpb phi1 vcm godfia
+xdut vdd 0 clk inp inn 0 0 0 0 vdd outp outn smp smpb phi1 vcm godfia
 xcx xdut.ctop xdut.cbot cap_cmim w={sqrt(cextra/1.5e-3)+1e-9} l={sqrt(cextra/1.5e-3)+1e-9}
 
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
@@ -26,7 +26,7 @@ xcx xdut.ctop xdut.cbot cap_cmim w={sqrt(cextra/1.5e-3)+1e-9} l={sqrt(cextra/1.5
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(inp) v(inn)
-foreach c 1e-15 0.1e-12 0.2e-12 0.35e-12 0.55e-12 0.8e-12 1.2e-12 1.8e-12
+foreach c 1e-15 0.05e-12 0.114e-12 0.2e-12 0.323e-12 0.5e-12 0.758e-12 1.2e-12 1.878e-12
   alterparam cextra=$c
   reset
   tran 0.1n 310n

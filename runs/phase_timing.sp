@@ -6,7 +6,8 @@ vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 12.4n 25n)
 rclk clk_src clk 200
 
-xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb vdd 0 phase_gen
+* amplify every cycle
+xdut clk vdd phi1 phi1b phi1e phi1eb phi2 phi2b smp smpb pre preb vdd 0 phase_gen
 
 * load the outputs, each through a 0 V sense source
 vs1 phi1 l_phi1 0
@@ -25,12 +26,14 @@ xc5 l_phi2 0 cap_cmim w=14.142u l=14.142u m=1
 xc6 l_phi2b 0 cap_cmim w=14.142u l=14.142u m=1
 xc7 l_smp 0 cap_cmim w=5.7735u l=5.7735u m=1
 xc8 l_smpb 0 cap_cmim w=5.7735u l=5.7735u m=1
+xc9 pre 0 cap_cmim w=2.582u l=2.582u m=1
+xc10 preb 0 cap_cmim w=2.582u l=2.582u m=1
 
 * start in phase 1 to help the operating point of the latch
 .nodeset v(phi1)={vdd} v(phi1b)=0 v(phi1e)={vdd} v(phi1eb)=0 v(phi2)=0 v(phi2b)={vdd} v(smp)=0 v(smpb)={vdd}
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(smp) v(smpb)
+.save v(pre) v(preb) v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(smp) v(smpb)
 + i(vsup) i(vclk) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8)
 .tran 2p 205n
 
@@ -53,6 +56,8 @@ let tsf = -1
 let t1r = -1
 let t1er = -1
 let t1f2 = -1
+let tpr = -1
+let tpf = -1
 
 * find the edges of one cycle after the start-up cycles
 echo "progress: measuring cycle after $&t0 s"
@@ -64,9 +69,11 @@ meas tran tsf when v(smp)=$&vh fall=1 td=$&t0
 meas tran t1r when v(phi1)=$&vh rise=1 td=$&t0
 meas tran t1er when v(phi1e)=$&vh rise=1 td=$&t0
 meas tran t1f2 when v(phi1)=$&vh fall=2 td=$&t0
+meas tran tpr when v(pre)=$&vh rise=1 td=$&t0
+meas tran tpf when v(pre)=$&vh fall=1 td=$&t0
 
 * check the order of the edges
-if t1ef < t0 or t1f < t0 or t2r < t0 or t2f < t0 or tsf < t0 or t1r < t0 or t1er < t0 or t1f2 < t0
+if t1ef < t0 or t1f < t0 or t2r < t0 or t2f < t0 or tsf < t0 or t1r < t0 or t1er < t0 or t1f2 < t0 or tpr < t0 or tpf < t0
   echo "error: an edge measure failed"
   let ok = 0
 end
@@ -92,6 +99,12 @@ echo "gap21_ns = $&gap21_ns"
 echo "smp_skew_ns = $&smp_skew_ns"
 echo "smp_margin_ns = $&smp_margin_ns"
 echo "phi1e_late_ns = $&phi1e_late_ns"
+
+* source precharge against the release of the gates and the start of phi2
+let pre_lead_ns = (t1ef - tpr) * 1e9
+let pre_overlap_ns = (tpf - t2r) * 1e9
+echo "pre_lead_ns = $&pre_lead_ns"
+echo "pre_overlap_ns = $&pre_overlap_ns"
 
 * compare complement crossings with their true signals
 let wa = t1ef - 1e-9

@@ -417,3 +417,68 @@ def test_every_bench_fails_on_a_missing_file(tmp_path, bench):
 def test_truncated_file_fails():
     with pytest.raises(sampled.MeasureError):
         sampled.load(os.path.join(CASES, "truncated_samples.txt"))
+
+
+# track request
+def track_vectors(requested, phase_fault=None):
+    """trk high in phi1 of each requested cycle, smp and phi2 high in phi2 of the same cycles,
+    with an optional cycle whose phases disagree."""
+    requested = np.asarray(requested, dtype=float)
+    phases = requested.copy()
+    if phase_fault is not None:
+        phases[phase_fault] = 1 - phases[phase_fault]
+    return {
+        "v(vdd)": lambda time: np.full_like(time, 1.2),
+        "v(trk)": windowed(1.2 * requested, 1e-9, 12e-9, 0.0),
+        "v(smp)": windowed(1.2 * phases, 13e-9, 24e-9, 0.0),
+        "v(xdut.phi2)": windowed(1.2 * requested, 13e-9, 24e-9, 0.0),
+    }
+
+
+def track_record(folder, first_gain_db, phase_fault=None):
+    """Amplified cycles 0 to 9, 15 and 20 to 24; the first samples after the two idle runs are off
+    by the given gains in dB."""
+    cycles = 26
+    requested = np.zeros(cycles)
+    requested[[*range(10), 15, *range(20, 25)]] = 1
+    amplified = 0.1 * requested
+    for cycle, gain in zip((15, 20), first_gain_db):
+        amplified[cycle] *= 10 ** (gain / 20)
+    vectors = track_vectors(requested, phase_fault)
+    vectors["v(sarp)"] = output_vector(amplified / 2)
+    vectors["v(sarn)"] = output_vector(-amplified / 2)
+    return write_samples(folder, vectors, cycles)
+
+
+def test_track_reads_the_gain_error_after_idle_runs(tmp_path):
+    figures = sampled.bench_track(track_record(str(tmp_path), (0.3, -0.1)))
+    assert figures["phase_errors"] == 0
+    assert figures["idle_gain_error_db"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_track_picks_the_worst_idle_run_in_either_order(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    first = sampled.bench_track(track_record(str(tmp_path / "a"), (0.2, -0.4)))
+    second = sampled.bench_track(track_record(str(tmp_path / "b"), (-0.4, 0.2)))
+    assert first["idle_gain_error_db"] == pytest.approx(0.4, abs=1e-3)
+    assert second["idle_gain_error_db"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_track_counts_a_phase_in_an_idle_cycle(tmp_path):
+    figures = sampled.bench_track(track_record(str(tmp_path), (0.0, 0.0), phase_fault=12))
+    assert figures["phase_errors"] == 1
+
+
+def test_track_without_trk_fails(tmp_path):
+    columns = track_record(str(tmp_path), (0.0, 0.0))
+    del columns["v(trk)"]
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_track(columns)
+
+
+def test_track_with_an_inverted_sample_fails(tmp_path):
+    columns = track_record(str(tmp_path), (0.0, 0.0))
+    columns["v(sarp)"], columns["v(sarn)"] = columns["v(sarn)"], columns["v(sarp)"]
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_track(columns)

@@ -46,14 +46,14 @@ C {devices/lab_pin.sym} 700 -290 0 1 {name=l23 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {30 fF, large against the switch charge} 760 -270 0 0 0.25 0.25 {}
 T {transconductor} 0 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MTL l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MTL l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.06p ad=1.06p ps=7.06u pd=7.06u}
+as=2.65p ad=2.65p ps=16.06u pd=16.06u}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l26 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l27 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {two pmos replica units, about 3.5 uA at tt. Always on: a tail gated\nper phase left the mirror diode to start from zero each cycle and\nput a step on vctl} 90 -110 0 0 0.25 0.25 {}
+T {five pmos replica units, about 9 uA at tt. The pair integrates only\nin phi2, so it needs 2.5 times the current of an always-on integrator} 90 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -66,22 +66,22 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l37 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} 620 190 0 1 {name=l38 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 620 190 0 1 {name=l38 sig_type=std_logic lab=p2d}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 160 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {reference side, gate at the sense reset level} 690 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MM1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MM1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l41 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l43 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {mirror diode, long for matching} 90 270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MM2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MM2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l45 sig_type=std_logic lab=vctl}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l45 sig_type=std_logic lab=m2d}
 C {devices/lab_pin.sym} 620 310 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 280 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l48 sig_type=std_logic lab=vss}
@@ -103,3 +103,32 @@ C {sg13g2_pr/cap_cmim.sym} 1900 -260 0 0 {name=CH2 model=cap_cmim w=4.47u l=4.47
 C {devices/lab_pin.sym} 1900 -290 0 1 {name=l55 sig_type=std_logic lab=hold2}
 C {devices/lab_pin.sym} 1900 -230 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {matched to CH} 1960 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MSA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l_MSA_0 sig_type=std_logic lab=p2d}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l_MSA_1 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l_MSA_2 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l_MSA_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l_MSB_0 sig_type=std_logic lab=m2d}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l_MSB_1 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l_MSB_2 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 320 600 0 1 {name=l_MSB_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MSC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l_MSC_0 sig_type=std_logic lab=p2d}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l_MSC_1 sig_type=std_logic lab=phi2b}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l_MSC_2 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l_MSC_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MSD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l_MSD_0 sig_type=std_logic lab=m2d}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l_MSD_1 sig_type=std_logic lab=phi2b}
+C {devices/lab_pin.sym} 920 630 0 1 {name=l_MSD_2 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 920 600 0 1 {name=l_MSD_3 sig_type=std_logic lab=vss}
+T {output branch onto vctl in an amplified phi2, folded onto the mirror diode otherwise,\nso the tail never switches and vctl moves once per amplification.\nMinimum switches keep the charge passed while phi2 and phi2b cross small} -90 450 0 0 0.25 0.25 {}

@@ -74,20 +74,20 @@ C {devices/lab_pin.sym} 700 -270 0 1 {name=l41 sig_type=std_logic lab=gnb}
 C {devices/lab_pin.sym} 700 -210 0 1 {name=l42 sig_type=std_logic lab=xn}
 T {same as CPA} 760 -250 0 0 0.25 0.25 {}
 T {reservoir base} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -40 0 0 {name=CB1 model=cap_cmim w=10.33u l=10.33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -40 0 0 {name=CB1 model=cap_cmim w=8.98u l=8.98u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l43 sig_type=std_logic lab=ctop}
 C {devices/lab_pin.sym} 0 -10 0 1 {name=l44 sig_type=std_logic lab=cbot}
-T {base 0.32 pF in two anti-parallel halves, lowest setting;\nsmaller bases lose their charge to the source nodes} 60 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=CB2 model=cap_cmim w=10.33u l=10.33u m=1 spiceprefix=X}
+T {base 0.242 pF in two anti-parallel halves, lowest setting} 60 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=CB2 model=cap_cmim w=8.98u l=8.98u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l45 sig_type=std_logic lab=cbot}
 C {devices/lab_pin.sym} 0 90 0 1 {name=l46 sig_type=std_logic lab=ctop}
 T {second half of the base} 60 50 0 0 0.25 0.25 {}
 T {segment 1} 0 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=CS1A model=cap_cmim w=5.657u l=5.657u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=CS1A model=cap_cmim w=6.16u l=6.16u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 210 0 1 {name=l47 sig_type=std_logic lab=s1t}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l48 sig_type=std_logic lab=s1b}
-T {0.096 pF, from the whole-circuit gain sweep} 60 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 250 240 0 0 {name=CS1B model=cap_cmim w=5.657u l=5.657u m=1 spiceprefix=X}
+T {0.114 pF, from the whole-circuit gain sweep} 60 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 250 240 0 0 {name=CS1B model=cap_cmim w=6.16u l=6.16u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 210 0 1 {name=l49 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 250 270 0 1 {name=l50 sig_type=std_logic lab=s1t}
 T {anti-parallel half} 310 230 0 0 0.25 0.25 {}
@@ -140,11 +140,11 @@ C {devices/lab_pin.sym} 1680 360 0 0 {name=l73 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1720 360 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {local enable inverter} 1790 350 0 0 0.25 0.25 {}
 T {segment 2} 0 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 570 0 0 {name=CS2A model=cap_cmim w=7.64u l=7.64u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 570 0 0 {name=CS2A model=cap_cmim w=8.35u l=8.35u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 540 0 1 {name=l75 sig_type=std_logic lab=s2t}
 C {devices/lab_pin.sym} 0 600 0 1 {name=l76 sig_type=std_logic lab=s2b}
-T {0.175 pF, from the whole-circuit gain sweep} 60 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 250 570 0 0 {name=CS2B model=cap_cmim w=7.64u l=7.64u m=1 spiceprefix=X}
+T {0.209 pF, from the whole-circuit gain sweep} 60 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 250 570 0 0 {name=CS2B model=cap_cmim w=8.35u l=8.35u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 540 0 1 {name=l77 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 250 600 0 1 {name=l78 sig_type=std_logic lab=s2t}
 T {anti-parallel half} 310 560 0 0 0.25 0.25 {}
@@ -197,11 +197,11 @@ C {devices/lab_pin.sym} 1680 690 0 0 {name=l101 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1720 690 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {local enable inverter} 1790 680 0 0 0.25 0.25 {}
 T {segment 3} 0 820 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CS3A model=cap_cmim w=11.56u l=11.56u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CS3A model=cap_cmim w=12.04u l=12.04u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l103 sig_type=std_logic lab=s3t}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l104 sig_type=std_logic lab=s3b}
-T {0.40 pF, from the whole-circuit gain sweep} 60 890 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 250 900 0 0 {name=CS3B model=cap_cmim w=11.56u l=11.56u m=1 spiceprefix=X}
+T {0.435 pF, from the whole-circuit gain sweep} 60 890 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 250 900 0 0 {name=CS3B model=cap_cmim w=12.04u l=12.04u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 870 0 1 {name=l105 sig_type=std_logic lab=s3b}
 C {devices/lab_pin.sym} 250 930 0 1 {name=l106 sig_type=std_logic lab=s3t}
 T {anti-parallel half} 310 890 0 0 0.25 0.25 {}
@@ -254,11 +254,11 @@ C {devices/lab_pin.sym} 1680 1020 0 0 {name=l129 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1720 1020 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {local enable inverter} 1790 1010 0 0 0.25 0.25 {}
 T {segment 4} 0 1150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1230 0 0 {name=CS4A model=cap_cmim w=19.39u l=19.39u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1230 0 0 {name=CS4A model=cap_cmim w=19.32u l=19.32u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1200 0 1 {name=l131 sig_type=std_logic lab=s4t}
 C {devices/lab_pin.sym} 0 1260 0 1 {name=l132 sig_type=std_logic lab=s4b}
-T {1.13 pF, from the whole-circuit gain sweep} 60 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 250 1230 0 0 {name=CS4B model=cap_cmim w=19.39u l=19.39u m=1 spiceprefix=X}
+T {1.12 pF, from the whole-circuit gain sweep} 60 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 250 1230 0 0 {name=CS4B model=cap_cmim w=19.32u l=19.32u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 1200 0 1 {name=l133 sig_type=std_logic lab=s4b}
 C {devices/lab_pin.sym} 250 1260 0 1 {name=l134 sig_type=std_logic lab=s4t}
 T {anti-parallel half} 310 1220 0 0 0.25 0.25 {}
