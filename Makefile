@@ -5,8 +5,10 @@ CELLS := fia_core tg_switch boot_switch phase_gen cm_detector gate_bias
 NETLISTS := $(CELLS:%=circuits/%.spice)
 CORNERS := tt ss_cold ff_hot
 CONFIG := signoff/godfia.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists test signoff sim ron-sweep gate-bias-op phase-timing authority cres-sweep clean
+.PHONY: all netlists layout layout-png test signoff sim ron-sweep gate-bias-op phase-timing authority cres-sweep clean
 
 all: netlists
 
@@ -14,6 +16,19 @@ netlists: $(NETLISTS)
 
 circuits/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $<
+
+# the FIA core and CRES array, drawn by one Magic script in batch (never committed: build/ and *.gds are ignored)
+layout: build/gds/fia_core.gds
+
+build/gds/fia_core.gds: layout/fia_core.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fia_core.tcl < /dev/null > build/gds/fia_core.log 2>&1 || true
+	@grep -q "fia_core.tcl: wrote" build/gds/fia_core.log && test -s $@ || { cat build/gds/fia_core.log; echo "make layout: Magic did not write $@" >&2; exit 1; }
+
+# the committed picture of the layout, doc/fia_core_layout.png, is generated here and only here
+layout-png: layout
+	python3 scripts/layout_png.py build/gds/fia_core.gds doc/fia_core_layout.png 900
 
 test:
 	python3 -m pytest -q tests

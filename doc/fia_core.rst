@@ -124,3 +124,71 @@ following figures (schematic, the gain bench run once at each corner outside sig
 
 The steps lie between 3.9 and 5.0 dB at every corner. Each sweep run takes about 6 minutes of
 CPU time, and each gain run about 4.
+
+Layout
+------
+
+``layout/fia_core.tcl`` draws the cell in Magic (``make layout``, which writes
+``build/gds/fia_core.gds``; the GDS is never committed). Every device is painted by the script;
+no generator or router is used. The capacitor sizes are named values at the top of the script.
+``doc/fia_core_layout.png`` is a generated file: ``make layout-png`` renders it from the GDS with
+KLayout (``scripts/layout_png.py``); do not edit it by hand.
+
+.. image:: fia_core_layout.png
+
+Floorplan. The cell is 110.8 um by 80.4 um (8,908 um²). On the left, the pmos row of the two
+inverters lies over the nmos row, with the rows' gate buses on their outer sides and outp and
+outn on Metal2 between the rows. The input capacitors lie in a row above (CPA, CPB) and a row
+below (CNA, CNB), each next to the gates that it drives. On the right, the CRES array: two
+columns of capacitor halves with a strip of Metal4 tracks between them, and a row with the
+segments' switches, tie-offs and enable inverters underneath.
+
+Matching.
+
+- Inverters: each row has 68 fingers at a 0.68 um pitch: two dummies at each end, shorted to
+  the row's source (srct, srcb) so that LVS drops them, then 32 units of two fingers around a
+  shared drain, in the order A B B A repeated eight times, so that MPA and MPB (and MNA and MNB)
+  share one centroid. The two rows use the same order, and each drain is one Metal1 strap through
+  both rows.
+- Input capacitors: each 1 pF capacitor is two parallel halves of 12 um by 27.74 um, the same
+  area as the schematic's 25.8 um square. Each row holds A halves at its ends and B halves in the
+  middle (CPA CPB CPB CPA above, CNA CNB CNB CNA below), so CPA and CPB share a centroid, as do CNA
+  and CNB, and the two rows mirror each other. Each top plate (the gate) drops straight beside
+  its row to its gate bus. The xp bottom plates (the ends) are joined by a Metal5 loop down the
+  sides and along the bottom, the xn ones (the middle) by two Metal5 strips across the inverters,
+  so xp carries more Metal5 than xn (40.5 fF of wiring against 36.5 fF).
+- CRES: every segment is its two anti-parallel halves. The left column holds, from the top, S4A
+  S3A S2A S1A B1 and the right one B2 S1B S2B S3B S4B, point-symmetric about the array's centre,
+  so the two halves of each segment, and therefore every gain setting, are centred on it. Each
+  plate net has its own Metal4 track; left halves reach it by TopMetal1 and Metal5 tabs, right
+  halves by a via stack at the column's edge and Metal3.
+
+Results from the extracted layout (``signoff run signoff/fia_core.toml``: DRC with the kit's
+KLayout deck, LVS with Magic and netgen, Magic's capacitance extraction, and the ``core`` bench
+on the extracted netlist):
+
+- DRC: no violation. LVS: 42 devices and 18 ports match (parallel fingers and halves merged,
+  dummies dropped).
+- Wiring capacitance: 353 fF in all. Each gate node carries 26 to 31 fF, of which about 9 fF
+  couples gpa to gpb (and gna to gnb) through the adjacent gate buses; outp and outn carry 21 and
+  22 fF.
+- core_gain_max (at least 19 dB), extracted layout against the schematic's figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted layout (dB)
+     - Schematic (dB)
+   * - tt
+     - 20.54
+     - 20.7
+   * - ss_cold
+     - 21.25
+     - 21.7
+   * - ff_hot
+     - 19.38
+     - 20.0
+
+The planted fault ``tests/faults/cres_left_via4.patch`` leaves out the Via4 under the left
+column's bottom-plate tabs; the run's ``faults`` group shows LVS catching it.

@@ -1,0 +1,449 @@
+# fia_core layout: the two inverters, the four input capacitors and the CRES array of
+# circuits/fia_core.spice, drawn on IHP SG13G2 by Magic in batch:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fia_core.tcl
+# from the project root (make layout). It writes build/gds/fia_core.gds. Everything is painted
+# here; no device generator is used.
+# Units are um; every coordinate lies on the 5 nm grid.
+
+# ---------------------------------------------------------------- capacitor sizes (um)
+# The schematic's values; each is drawn square (w = l) unless said otherwise.
+set CIN   25.8                 ;# XCPA, XCNA, XCPB, XCNB (w = l = 25.8 um)
+set CIN_W 12.0                 ;# each input capacitor is drawn as two parallel halves CIN_W wide, of the same area
+set CB    10.33                ;# XCB1, XCB2: the base halves
+set CS    {5.657 7.64 11.56 19.39}  ;# XCSkA, XCSkB for k = 1 .. 4
+
+# switch sizes (um): {pmos rail switch MSkT, nmos rail switch MSkB} for k = 1 .. 4
+set SW    {{1 0.5} {2 1} {4 2} {8 4}}
+
+set OUT   build/gds/fia_core.gds         ;# relative to the project root, where make runs Magic
+
+# ---------------------------------------------------------------- helpers
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }      ;# the 5 nm grid
+proc snap2 {v} { return [expr {round($v * 100.0) / 100.0}] }     ;# 10 nm, so that halves stay on grid
+proc u {v} { return "[format %.3f [snap $v]]um" }
+proc R {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc L {text layer x y} {
+    box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
+    label $text c $layer
+}
+# metal of level n: 1 .. 5 are Metal1 .. Metal5, 6 is TopMetal1
+proc metal {n} { return [lindex {x m1 m2 m3 m4 m5 m6} $n] }
+
+# a via from level n to n+1 centred at (x, y), with pads on both metals
+proc via {n x y} {
+    if {$n == 5} {
+        R m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        R m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        R via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    } else {
+        R [metal $n] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        R [metal [expr {$n + 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        R via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+# vias from level a up to level b as a staircase from (x, y), dx per step; returns the place of the top via
+proc stair {a b x y dx {dy 0}} {
+    for {set n $a} {$n < $b} {incr n} {
+        set x2 [expr {$x + $dx}]
+        set y2 [expr {$y + $dy}]
+        via $n $x $y
+        set last [list $x $y]
+        if {$n + 1 < $b} {
+            set m [metal [expr {$n + 1}]]
+            R $m [expr {min($x,$x2) - 0.15}] [expr {min($y,$y2) - 0.15}] [expr {max($x,$x2) + 0.15}] [expr {max($y,$y2) + 0.15}]
+            if {$n + 1 == 5} {
+                # the landing pad of TopVia1
+                R m5 [expr {$x2 - 0.31}] [expr {$y2 - 0.31}] [expr {$x2 + 0.31}] [expr {$y2 + 0.31}]
+            }
+        }
+        set x $x2
+        set y $y2
+    }
+    return $last
+}
+# a poly contact at (x, y) on a poly pad, with its Metal1
+proc pcon {x y} {
+    R poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    R m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    R pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+# a MIM capacitor of w x l centred at (x, y): Metal5 bottom plate 0.6 um larger, TopMetal1 top plate
+proc mim {x y w l} {
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    R m5 [expr {$x - $hw - 0.6}] [expr {$y - $hl - 0.6}] [expr {$x + $hw + 0.6}] [expr {$y + $hl + 0.6}]
+    R mimcap [expr {$x - $hw}] [expr {$y - $hl}] [expr {$x + $hw}] [expr {$y + $hl}]
+    R mimcc [expr {$x - $hw + 0.2}] [expr {$y - $hl + 0.2}] [expr {$x + $hw - 0.2}] [expr {$y + $hl - 0.2}]
+    R m6 [expr {$x - $hw + 0.2}] [expr {$y - $hl + 0.2}] [expr {$x + $hw - 0.2}] [expr {$y + $hl - 0.2}]
+}
+
+drc off
+cellname create fia_core
+load fia_core
+tech unlock *
+
+# ================================================================ the inverters
+# One pmos row (MPA, MPB) over one nmos row (MNA, MNB), 68 fingers each at a pitch of 0.68 um:
+# two shorted dummies at each end, then 32 units of two fingers around a shared drain, in the
+# order A B B A repeated eight times, so that A and B have one centroid. The sources (srct, srcb)
+# run on Metal2 over the rows, the drains on Metal1 straps through both rows to outp and outn on
+# Metal2 between them. The A gates join on the outer poly bar row, the B gates on the inner one.
+set P     0.68                 ;# finger pitch: gate 0.3, contact column 0.38
+set NF    68
+set X0    [expr {-($NF / 2) * $P}]
+set WP    2.0                  ;# pmos finger width
+set WN    1.0                  ;# nmos finger width
+set YP    0.0                  ;# bottom of the pmos active
+set YN    -3.0                 ;# bottom of the nmos active
+proc col {i} { global X0 P; return [expr {$X0 + $i * $P}] }
+proc gleft {f} { return [expr {[col $f] + 0.19}] }
+proc unitkind {u} { return [expr {($u % 4 == 0 || $u % 4 == 3) ? "A" : "B"}] }
+
+set xa0 [expr {[col 0] - 0.15}]
+set xa1 [expr {[col $NF] + 0.15}]
+# mirror of the pmos side's gate rows onto the nmos side
+proc my {y} { return [expr {-1.0 - $y}] }
+
+# active
+R pdiff $xa0 $YP $xa1 [expr {$YP + $WP}]
+R ndiff $xa0 $YN $xa1 [expr {$YN + $WN}]
+R nwell [expr {$xa0 - 0.31}] -0.31 [expr {$xa1 + 0.31}] 4.21
+
+# gate fingers: A reach the outer bar row, B and dummies the inner one
+for {set f 0} {$f < $NF} {incr f} {
+    set x [gleft $f]
+    if {$f < 2 || $f >= $NF - 2} { set k D } else { set k [unitkind [expr {($f - 2) / 2}]] }
+    set top [expr {$k eq "A" ? 3.08 : 2.48}]
+    R poly $x -0.18 [expr {$x + 0.3}] $top
+    R poly $x [my $top] [expr {$x + 0.3}] [expr {$YN + $WN + 0.18}]
+}
+# gate bars and contacts
+proc bar {f1 f2 y1 y2} { R poly [gleft $f1] $y1 [expr {[gleft $f2] + 0.3}] $y2 }
+bar 0 1 2.18 2.48
+bar [expr {$NF - 2}] [expr {$NF - 1}] 2.18 2.48
+bar 0 1 [my 2.48] [my 2.18]
+bar [expr {$NF - 2}] [expr {$NF - 1}] [my 2.48] [my 2.18]
+set u 0
+while {$u < 32} {
+    set k [unitkind $u]
+    set v $u
+    while {$v + 1 < 32 && [unitkind [expr {$v + 1}]] eq $k} { incr v }
+    set f1 [expr {2 + 2 * $u}]
+    set f2 [expr {3 + 2 * $v}]
+    if {$k eq "A"} { set yb {2.78 3.08} } else { set yb {2.18 2.48} }
+    bar $f1 $f2 {*}$yb
+    bar $f1 $f2 [my [lindex $yb 1]] [my [lindex $yb 0]]
+    set u [expr {$v + 1}]
+}
+# gate buses on Metal1 over the bars
+R m1 [expr {[col 5] - 0.13}] 2.20 [expr {[col 63] + 0.13}] 2.46
+R m1 [expr {[col 3] - 0.13}] 2.80 [expr {[col 65] + 0.13}] 3.06
+R m1 [expr {[col 5] - 0.13}] [my 2.46] [expr {[col 63] + 0.13}] [my 2.20]
+R m1 [expr {[col 3] - 0.13}] [my 3.06] [expr {[col 65] + 0.13}] [my 2.80]
+for {set u 0} {$u < 32} {incr u} {
+    set x [col [expr {3 + 2 * $u}]]
+    set y [expr {[unitkind $u] eq "A" ? 2.93 : 2.33}]
+    pcon $x $y
+    pcon $x [my $y]
+}
+pcon [col 1] 2.33
+pcon [col [expr {$NF - 1}]] 2.33
+pcon [col 1] [my 2.33]
+pcon [col [expr {$NF - 1}]] [my 2.33]
+
+# source and drain straps, contacts and vias
+for {set i 0} {$i <= $NF} {incr i} {
+    set x [col $i]
+    set drain [expr {$i % 2 == 1 && $i >= 3 && $i <= $NF - 3}]
+    if {$drain} {
+        R m1 [expr {$x - 0.13}] [expr {$YN + 0.02}] [expr {$x + 0.13}] [expr {$YP + $WP - 0.02}]
+    } else {
+        set t [expr {($i == 1 || $i == $NF - 1) ? 2.46 : $YP + $WP - 0.02}]
+        set b [expr {($i == 1 || $i == $NF - 1) ? [my 2.46] : $YN + 0.02}]
+        R m1 [expr {$x - 0.13}] [expr {$YP + 0.02}] [expr {$x + 0.13}] $t
+        R m1 [expr {$x - 0.13}] $b [expr {$x + 0.13}] [expr {$YN + $WN - 0.02}]
+    }
+    R pdc [expr {$x - 0.08}] [expr {$YP + 0.07}] [expr {$x + 0.08}] [expr {$YP + $WP - 0.07}]
+    R ndc [expr {$x - 0.08}] [expr {$YN + 0.07}] [expr {$x + 0.08}] [expr {$YN + $WN - 0.07}]
+    if {$drain} {
+        via 1 $x [expr {[unitkind [expr {($i - 3) / 2}]] eq "A" ? -0.5 : -1.5}]
+    } else {
+        via 1 $x 1.40
+        via 1 $x -2.5
+    }
+}
+# Metal2 buses: srct over the pmos, outp and outn between the rows, srcb over the nmos
+R m2 [expr {[col 0] - 0.15}] 1.15 [expr {[col $NF] + 0.15}] 1.65
+R m2 [expr {[col 3] - 0.15}] -0.7 [expr {[col [expr {$NF - 3}]] + 0.15}] -0.3
+R m2 [expr {[col 5] - 0.15}] -1.7 [expr {[col [expr {$NF - 5}]] + 0.15}] -1.3
+R m2 [expr {[col 0] - 0.15}] -2.75 [expr {[col $NF] + 0.15}] -2.25
+L srct m2 0 1.40
+L outp m2 0 -0.5
+L outn m2 0 -1.5
+L srcb m2 0 -2.5
+
+# well taps: an ntap row above the pmos gate buses (vdd), a ptap row below the nmos ones (vss)
+R ntap $xa0 3.40 $xa1 3.90
+R m1 $xa0 3.45 $xa1 3.85
+R ntapc [expr {$xa0 + 0.1}] 3.57 [expr {$xa1 - 0.1}] 3.73
+R ptap $xa0 [my 3.90] $xa1 [my 3.40]
+R m1 $xa0 [my 3.85] $xa1 [my 3.45]
+R ptapc [expr {$xa0 + 0.1}] [my 3.73] [expr {$xa1 - 0.1}] [my 3.57]
+L vdd m1 0 3.65
+L vss m1 0 [my 3.65]
+L gpa m1 0 2.93
+L gpb m1 0 2.33
+L gna m1 0 [my 2.93]
+L gnb m1 0 [my 2.33]
+
+# ================================================================ the input capacitors
+# Each 1 pF capacitor is two parallel halves. The pmos gates' four halves lie in a row above the
+# inverters, A at the ends and B in the middle (CPA CPB CPB CPA), and the nmos gates' in the same
+# order in a row below (CNA CNB CNB CNA): CPA and CPB share a centroid, as do CNA and CNB, and the
+# two rows mirror each other. Bottom plates: xp at the ends of both rows, joined by a Metal5 loop
+# down the sides and along the bottom; xn in the middle, one Metal5 plate in each row, joined by
+# two Metal5 strips across the inverters. Top plates are the gates: each drops beside its row
+# through a via staircase to Metal2 and on to its gate bus.
+set CL  [snap2 [expr {$CIN * $CIN / 2.0 / $CIN_W}]]   ;# length of a half
+set PW  [expr {$CIN_W + 1.2}]                          ;# Metal5 plate of a half
+set PH  [expr {$CL + 1.2}]
+set YC  6.5                                            ;# bottom of the upper row's plates
+set yc  [expr {$YC + $PH / 2.0}]
+set xB  [expr {$PW / 2.0 + 0.3}]
+set xA  [expr {1.5 * $PW + 0.9}]
+foreach y [list $yc [my $yc]] {
+    foreach x [list -$xA -$xB $xB $xA] { mim $x $y $CIN_W $CL }
+    R m5 -0.3 [expr {$y - $PH / 2.0}] 0.3 [expr {$y + $PH / 2.0}]
+}
+set tmb [expr {$YC + 0.8}]                             ;# bottom of the upper top plates
+
+# gate drops, one into each half: gpa and gna at the ends, gpb and gnb in the middle
+proc drop {xbus ybus ystair dx tab} {
+    via 1 $xbus $ybus
+    R m2 [expr {$xbus - 0.15}] $ybus [expr {$xbus + 0.15}] $ystair
+    lassign [stair 2 6 $xbus $ystair $dx] xt yt
+    R m6 [expr {$xt - 0.82}] $ystair [expr {$xt + 0.82}] $tab
+}
+set xg [expr {[col 3] + 0.08}]
+drop $xg 2.93 5.0 0.5 [expr {$tmb + 0.5}]
+drop [expr {-$xg}] 2.93 5.0 -0.5 [expr {$tmb + 0.5}]
+drop -2.5 2.33 5.0 -0.5 [expr {$tmb + 0.5}]
+drop 2.5 2.33 5.0 0.5 [expr {$tmb + 0.5}]
+drop $xg [my 2.93] [my 5.0] 0.5 [my [expr {$tmb + 0.5}]]
+drop [expr {-$xg}] [my 2.93] [my 5.0] -0.5 [my [expr {$tmb + 0.5}]]
+drop -2.5 [my 2.33] [my 5.0] -0.5 [my [expr {$tmb + 0.5}]]
+drop 2.5 [my 2.33] [my 5.0] 0.5 [my [expr {$tmb + 0.5}]]
+
+# bottom plates: xn across the middle, xp around the sides and the bottom
+set xe [expr {$xA + $PW / 2.0}]                         ;# outer edge of the rows
+foreach s {-1 1} {
+    R m5 [expr {$s * 7.0}] [my $YC] [expr {$s * 7.8}] $YC
+    R m5 [expr {$s * $xe}] [expr {[my $YC] - $PH - 2.0}] [expr {$s * ($xe - 1.0)}] $YC
+}
+R m5 -$xe [expr {[my $YC] - $PH - 2.0}] $xe [expr {[my $YC] - $PH - 1.0}]
+L xp m5 [expr {-$xe + 0.5}] 0
+L xn m5 7.4 0
+
+# ================================================================ the CRES array
+# Two columns of halves, point-symmetric about the array's centre: the left one holds, from the
+# top, S4A S3A S2A S1A B1, the right one B2 S1B S2B S3B S4B, so that the two halves of each
+# segment, and so every setting, have their centroid at the centre. Between the columns, a
+# strip of vertical Metal4 tracks, one for each plate net: a left half reaches its tracks with
+# TopMetal1 and Metal5 tabs, a right half through a via stack at the column's edge and Metal3.
+# Below the columns, Metal3 rows take each segment's two nets to its switch cell, and ctop and
+# cbot run straight down to their Metal2 lines along the switch row.
+set G     13.0                                   ;# the strip between the columns
+set sizes [list [lindex $CS 3] [lindex $CS 2] [lindex $CS 1] [lindex $CS 0] $CB]
+set pmax  [expr {[snap2 [lindex $sizes 0]] + 1.2}]
+set xL    [snap [expr {$xe + 2.0 + $pmax}]]       ;# right edge of the left column
+set xR    [expr {$xL + $G}]
+set yT    [expr {$YC + $PH}]                      ;# top of the columns
+set xE    [expr {$xR - 1.2}]                      ;# right column's via stacks
+# {name top-plate-net bottom-plate-net} from the top of each column
+set left  {{S4A s4t s4b} {S3A s3t s3b} {S2A s2t s2b} {S1A s1t s1b} {B1 ctop cbot}}
+set right {{B2 cbot ctop} {S1B s1b s1t} {S2B s2b s2t} {S3B s3b s3t} {S4B s4b s4t}}
+set tracks {ctop cbot s4t s4b s3t s3b s2t s2b s1t s1b}
+set i 0
+foreach n $tracks { set tx($n) [expr {$xL + 1.2 + 0.8 * $i}]; set ttop($n) -1e9; incr i }
+proc reach {n y} { global ttop; if {$y > $ttop($n)} { set ttop($n) $y } }
+
+set y $yT
+foreach c $left {
+    lassign $c name top bot
+    set w [snap2 [lindex $sizes [lsearch $left $c]]]
+    set p [expr {$w + 1.2}]
+    mim [expr {$xL - $p / 2.0}] [expr {$y - $p / 2.0}] $w $w
+    # top plate: TopMetal1 tab to its track, then TopVia1 and Via4 down to Metal4
+    set ytm [expr {$y - 1.62}]
+    set t $tx($top)
+    R m6 [expr {$xL - 1.3}] [expr {$ytm - 0.82}] [expr {$t + 0.82}] [expr {$ytm + 0.82}]
+    stair 4 6 $t [expr {$ytm - 0.6}] 0 0.6
+    reach $top [expr {$ytm - 0.6}]
+    # bottom plate: Metal5 tab to its track, Via4 down
+    set ym5 [expr {$y - $p + 0.6}]
+    set t $tx($bot)
+    R m5 [expr {$xL - 0.5}] [expr {$ym5 - 0.25}] [expr {$t + 0.15}] [expr {$ym5 + 0.25}]
+    via 4 $t $ym5
+    reach $bot $ym5
+    set y [expr {$y - $p - 0.6}]
+}
+set yB $y
+set y $yT
+foreach c $right {
+    lassign $c name top bot
+    set w [snap2 [lindex $sizes [expr {4 - [lsearch $right $c]}]]]
+    set p [expr {$w + 1.2}]
+    mim [expr {$xR + $p / 2.0}] [expr {$y - $p / 2.0}] $w $w
+    set ytm [expr {$y - 1.62}]
+    R m6 [expr {$xE - 0.82}] [expr {$ytm - 0.82}] [expr {$xR + 1.3}] [expr {$ytm + 0.82}]
+    stair 3 6 $xE [expr {$ytm - 1.2}] 0 0.6
+    set t $tx($top)
+    R m3 [expr {$t - 0.15}] [expr {$ytm - 1.35}] $xE [expr {$ytm - 1.05}]
+    via 3 $t [expr {$ytm - 1.2}]
+    reach $top [expr {$ytm - 1.2}]
+    set ym5 [expr {$y - $p + 0.6}]
+    R m5 [expr {$xE - 0.31}] [expr {$ym5 - 0.25}] [expr {$xR + 0.5}] [expr {$ym5 + 0.25}]
+    stair 3 5 $xE [expr {$ym5 + 0.6}] 0 -0.6
+    set t $tx($bot)
+    R m3 [expr {$t - 0.15}] [expr {$ym5 + 0.45}] $xE [expr {$ym5 + 0.75}]
+    via 3 $t [expr {$ym5 + 0.6}]
+    reach $bot [expr {$ym5 + 0.6}]
+    set y [expr {$y - $p - 0.6}]
+}
+
+# ---------------------------------------------------------------- the switch cells
+# Each segment's cell: pmos (MSkT, MTkT, MIkP) over nmos (MTkB, MSkB, MIkN), gates facing each
+# other across the middle; ctop and cbot on Metal2 lines along the whole row, the segment's own
+# nets on short Metal2 segments, vdd and vss on the tap rows at the top and bottom.
+set Y0 [expr {$yB - 1.2 - 0.8 * 8 - 9.2}]         ;# bottom of the switch row
+proc ry {dy} { global Y0; return [expr {$Y0 + $dy}] }
+# a transistor of nf fingers (pitch 0.51, l = 0.13) whose first finger is centred at x;
+# active from yb, w each; gates joined by a bar at gy with a contact over the first finger.
+# ends is a list of {y-to-reach via-y} for each column ("" = none), where straps go.
+proc dev {type x yb w nf gy ends} {
+    set diff [expr {$type eq "p" ? "pdiff" : "ndiff"}]
+    set cont [expr {$type eq "p" ? "pdc" : "ndc"}]
+    set yt [expr {$yb + $w}]
+    R $diff [expr {$x - 0.405}] $yb [expr {$x - 0.255 + $nf * 0.51 + 0.15}] $yt
+    for {set f 0} {$f < $nf} {incr f} {
+        set xf [expr {$x + $f * 0.51}]
+        R poly [expr {$xf - 0.065}] [expr {min($yb - 0.18, $gy)}] [expr {$xf + 0.065}] [expr {max($yt + 0.18, $gy)}]
+    }
+    R poly [expr {$x - 0.15}] [expr {$gy - 0.15}] [expr {$x + ($nf - 1) * 0.51 + 0.15}] [expr {$gy + 0.15}]
+    pcon $x $gy
+    for {set c 0} {$c <= $nf} {incr c} {
+        set xc [expr {$x - 0.255 + $c * 0.51}]
+        lassign [lindex $ends $c] reachy viay
+        R m1 [expr {$xc - 0.13}] [expr {min($yb + 0.02, $reachy)}] [expr {$xc + 0.13}] [expr {max($yt - 0.02, $reachy)}]
+        R $cont [expr {$xc - 0.08}] [expr {$yb + 0.07}] [expr {$xc + 0.08}] [expr {$yt - 0.07}]
+        if {$viay ne ""} { via 1 $xc $viay }
+    }
+}
+proc fingers {w wmax} { return [expr {int(ceil($w / $wmax - 1e-9))}] }
+# rows (from Y0): ptap 0-0.5, cbot 0.9, nmos segment line 1.5, nmos active to 3.0, gates 3.33 and
+# 4.43, pmos active from 4.76, pmos segment line 7.1, ctop 7.7, ntap 8.1-8.6
+proc swcell {k cxA rowt rowb} {
+    global SW tx
+    lassign [lindex $SW [expr {$k - 1}]] wT wB
+    set nT [fingers $wT 2.0]
+    set nB [fingers $wB 1.0]
+    set cxB [expr {$cxA + $nT * 0.51 + 0.9}]
+    set cxC [expr {$cxB + $nB * 0.51 + 0.9}]
+    set pb [ry 4.76]
+    set nt [ry 3.0]
+    # MSkT: even columns ctop, odd s_kt
+    set ends {}
+    for {set c 0} {$c <= $nT} {incr c} { lappend ends [expr {$c % 2 ? [list [ry 7.25] [ry 7.1]] : [list [ry 7.85] [ry 7.7]]}] }
+    dev p $cxA $pb [expr {$wT / double($nT)}] $nT [ry 4.43] $ends
+    dev p $cxB $pb 0.5 1 [ry 4.43] [list [list [ry 7.25] [ry 7.1]] [list [ry 8.55] ""]]
+    dev p $cxC $pb 1.0 1 [ry 4.43] [list [list [ry 8.55] ""] [list [ry 7.25] [ry 7.1]]]
+    set w [expr {$wB / double($nB)}]
+    set ends {}
+    for {set c 0} {$c <= $nB} {incr c} { lappend ends [expr {$c % 2 ? [list [ry 1.35] [ry 1.5]] : [list [ry 0.75] [ry 0.9]]}] }
+    dev n $cxB [expr {$nt - $w}] $w $nB [ry 3.33] $ends
+    dev n $cxA [expr {$nt - 0.5}] 0.5 1 [ry 3.33] [list [list [ry 1.35] [ry 1.5]] [list [ry 0.05] ""]]
+    dev n $cxC [expr {$nt - 0.5}] 0.5 1 [ry 3.33] [list [list [ry 0.05] ""] [list [ry 1.35] [ry 1.5]]]
+    # gates: g_kb joins MSkT and MTkB (column A), g_k the rest
+    foreach x [list $cxA $cxB $cxC] { R m1 [expr {$x - 0.13}] [ry 3.33] [expr {$x + 0.13}] [ry 4.43] }
+    R m1 [expr {$cxB - 0.13}] [ry 3.75] [expr {$cxC + 0.13}] [ry 4.01]
+    L g$k m1 [expr {($cxB + $cxC) / 2.0}] [ry 3.88]
+    # g_kb: the inverter's drains, up and down on Metal2, and across the middle to column A
+    set xd [expr {$cxC + 0.255}]
+    R m2 [expr {$xd - 0.15}] [ry 1.5] [expr {$xd + 0.15}] [ry 7.1]
+    R m2 [expr {$cxA - 0.15}] [ry 3.73] [expr {$xd + 0.15}] [ry 4.03]
+    via 1 $cxA [ry 3.88]
+    # s_kt and s_kb segments, and their drops from the Metal3 rows
+    R m2 [expr {$cxA + 0.105}] [ry 6.95] [expr {$cxB - 0.105}] [ry 7.25]
+    set lastodd [expr {$cxB - 0.255 + (($nB % 2) ? $nB : $nB - 1) * 0.51}]
+    R m2 [expr {$cxA - 0.405}] [ry 1.35] [expr {$lastodd + 0.15}] [ry 1.65]
+    set xt [expr {($cxA + $cxB) / 2.0}]
+    stair 2 4 $xt [ry 7.1] 0 0.6
+    R m4 [expr {$xt - 0.15}] [ry 7.7] [expr {$xt + 0.15}] $rowt
+    row s${k}t $xt $rowt
+    stair 2 4 $cxA [ry 1.5] 0 0.6
+    R m4 [expr {$cxA - 0.15}] [ry 2.1] [expr {$cxA + 0.15}] $rowb
+    row s${k}b $cxA $rowb
+    return [list [expr {$cxA - 0.405}] [expr {$cxC + 0.405}]]
+}
+# a Metal3 row at y from the net's track to x, with the track's via
+proc row {n x y} {
+    global tx
+    set t $tx($n)
+    R m3 [expr {min($t, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($t, $x) + 0.15}] [expr {$y + 0.15}]
+    via 3 $t $y
+    via 3 $x $y
+    reach $n $y
+    global tbot
+    set tbot($n) $y
+}
+set rowy {}
+for {set i 0} {$i < 8} {incr i} { lappend rowy [expr {$yB - 1.2 - 0.8 * $i}] }
+set xl [expr {$xL - $pmax + 1.0}]
+lassign [swcell 4 [expr {$xl + 0.405}] [lindex $rowy 0] [lindex $rowy 1]] x1 x2
+lassign [swcell 3 [expr {$x2 + 1.5}] [lindex $rowy 2] [lindex $rowy 3]] x3 x4
+lassign [swcell 2 [expr {$xR + 1.0 + 0.405}] [lindex $rowy 4] [lindex $rowy 5]] x5 x6
+lassign [swcell 1 [expr {$x6 + 1.5}] [lindex $rowy 6] [lindex $rowy 7]] x7 x8
+set sx0 [expr {$x1 - 0.2}]
+set sx1 [expr {$x8 + 0.2}]
+# ctop and cbot lines, and their tracks' ends
+R m2 $sx0 [ry 7.55] $sx1 [ry 7.85]
+R m2 $sx0 [ry 0.75] $sx1 [ry 1.05]
+L ctop m2 [expr {$tx(ctop) - 0.6}] [ry 7.7]
+L cbot m2 [expr {$tx(cbot) + 0.6}] [ry 0.9]
+stair 2 4 $tx(ctop) [ry 7.7] 0 0.6
+set tbot(ctop) [ry 8.3]
+stair 2 4 $tx(cbot) [ry 0.9] 0 0.6
+set tbot(cbot) [ry 1.5]
+foreach n $tracks { R m4 [expr {$tx($n) - 0.15}] $tbot($n) [expr {$tx($n) + 0.15}] $ttop($n) }
+# taps and well of the switch row
+R nwell [expr {$sx0 - 0.5}] [ry 4.45] [expr {$sx1 + 0.5}] [ry 8.91]
+R ntap $sx0 [ry 8.1] $sx1 [ry 8.6]
+R ntapc [expr {$sx0 + 0.1}] [ry 8.27] [expr {$sx1 - 0.1}] [ry 8.43]
+R ptap $sx0 [ry 0] $sx1 [ry 0.5]
+R ptapc [expr {$sx0 + 0.1}] [ry 0.17] [expr {$sx1 - 0.1}] [ry 0.33]
+R m1 [expr {$xa1 + 4.7}] [ry 8.15] $sx1 [ry 8.55]
+R m1 [expr {$xa1 + 4.0}] [ry 0.05] $sx1 [ry 0.45]
+
+# vdd and vss from the inverters' tap rows to the switch row's, on Metal3 between the blocks
+R m1 $xa1 3.45 [expr {$xa1 + 5.0}] 3.85
+R m1 $xa1 [my 3.85] [expr {$xa1 + 4.3}] [my 3.45]
+foreach {x yt yb} [list [expr {$xa1 + 4.85}] 3.65 [ry 8.35] [expr {$xa1 + 4.15}] [my 3.65] [ry 0.25]] {
+    via 1 $x $yt
+    via 2 $x $yt
+    via 1 $x $yb
+    via 2 $x $yb
+    R m2 [expr {$x - 0.3}] [expr {$yt - 0.15}] [expr {$x + 0.3}] [expr {$yt + 0.15}]
+    R m2 [expr {$x - 0.3}] [expr {$yb - 0.15}] [expr {$x + 0.3}] [expr {$yb + 0.15}]
+    R m3 [expr {$x - 0.15}] $yb [expr {$x + 0.15}] $yt
+}
+
+# ================================================================ write
+select top cell
+expand
+file mkdir [file dirname $OUT]
+gds write $OUT
+puts "fia_core.tcl: wrote $OUT"
+quit -noprompt
