@@ -39,19 +39,7 @@ xtrp inp xp phi1 phi1b vdd vss boot_switch w=5u
 xtrn inn xn phi1 phi1b vdd vss boot_switch w=5u
 xsh xp xn phi2 phi2b vdd vss boot_switch w=3u
 
-* estimated wire loads
-xcwctop ctop vss cparasitic c=20f
-xcwcbot cbot vss cparasitic c=20f
-xcwsrct srct vss cparasitic c=15f
-xcwsrcb srcb vss cparasitic c=15f
-xcwoutp outp vss cparasitic c=20f
-xcwoutn outn vss cparasitic c=20f
-xcwgpa gpa vss cparasitic c=10f
-xcwgna gna vss cparasitic c=10f
-xcwgpb gpb vss cparasitic c=10f
-xcwgnb gnb vss cparasitic c=10f
-xcwxp xp vss cparasitic c=20f
-xcwxn xn vss cparasitic c=20f
+* estimated wire loads between the blocks; the core's own come from its extraction
 xcwvctl vctl vss cparasitic c=5f
 xcwvbn vbn vss cparasitic c=20f
 xcwvbp vbp vss cparasitic c=20f

@@ -115,8 +115,9 @@ a review of the changes to the plan that it led to. They continue the table abov
      - Gain steps of 9.2 to 4.9 dB, because the source nodes float and share charge with the
        smallest reservoirs.
      - serious
-     - The reservoir is resized from the whole-circuit sweep (base 0.32 pF), which gives steps of
-       3.9 to 5.0 dB at every corner. The source-node precharge is not built yet.
+     - The source nodes are precharged to the rails in every cycle that amplifies, and the
+       reservoir is resized from a whole-circuit sweep with the precharge in place (totals 0.242,
+       0.356, 0.565, 1.0 and 2.12 pF), for steps of 3.0 to 4.1 dB at every corner.
      - Gain bench; ``make cres-sweep`` (``runs/cres_sweep.sp``), recorded in *FIA core*.
    * - 13
      - The psrr and se_psrr operating points converge only through the transient fallback.
@@ -130,12 +131,37 @@ a review of the changes to the plan that it led to. They continue the table abov
      - serious
      - Gain from held input levels instead of a tone, one period of ripple, shorter records.
      - CPU time of each bench in the README.
-   * - 15 to 18
-     - Track request, bootstrap refresh in idle cycles, input common-mode steps and the source-node
-       droop after idle cycles.
-     - fatal to serious
-     - Not built yet: the circuit has no track request and no push-pull bias drive.
+   * - 15
+     - A SAR that converts for ten cycles leaves the outputs without their load in those cycles,
+       so signal and common-mode drift grow several times and the loop can diverge.
+     - fatal
+     - The input trk, registered at the rise of phi1, gates phi2 and smp in ``phase_gen``. phi1
+       and phi1e run every cycle. The detector's output branch reaches vctl only in an amplified
+       phi2 (see 23), so the loop updates once per amplification.
+     - The track bench at every corner: trk high 5, low 10, high 1, low 10, high 5, low 40 and
+       high 5 cycles, with phi2 and smp counted against trk (row ``track_phases``).
+   * - 16
+     - Bootstrap capacitors that are refreshed only in amplified cycles would droop during idle
+       runs.
+     - serious
+     - phi1 and phi1e keep running, so every bootstrap capacitor is refreshed every cycle.
+     - The track bench (row ``track_idle_gain``).
+   * - 17
+     - A rail-to-rail input common-mode step between two samples takes charge from vbn and vbp
+       that the replicas need microseconds to replace.
+     - fatal
+     - Not built yet: the push-pull drive of vbn and vbp.
      - Listed in ``signoff/pending``.
+   * - 18
+     - The source nodes droop further with every idle cycle, so the first sample after an idle
+       run would depend on its length.
+     - serious
+     - The source-node precharge of 12 runs from the clock rise until phi2 starts. It ends at
+       phi2, not while phi1e is still high as the plan asked, because the source nodes droop at
+       about 0.4 V/ns once released and the phase generator has no earlier edge to end on. The
+       gates see about 1 mV from it.
+     - The track bench (row ``track_idle_gain``, at most 0.5 dB): at tt the first sample after
+       idle runs of 10, 10 and 40 cycles was within 0.03 dB of the settled ones (schematic).
    * - 19
      - The CPU budget did not close.
      - serious
@@ -163,3 +189,48 @@ a review of the changes to the plan that it led to. They continue the table abov
        it cannot start the midpoint 100 mV from vdd/2. See *Common-mode loop without range*.
      - ``make authority`` (``runs/authority.sp``), recorded in *Common-mode loop*; the cmloop
        bench.
+
+Review of the track request and precharge
+-----------------------------------------
+
+The way the track request, the precharge and the detector's update were built was reviewed once
+more, by a reviewer who had only the requirements and the changed plan, before it was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Run or test that covers it
+   * - 23
+     - The first cut switched the detector's tail on in phi2 only. The common source then jumped
+       at every turn-on and kicked the floating hold node by 28 to 65 mV through the pair's gate
+       capacitance, while the other gate sat at vss. vctl ran to 0.47 to 0.49 V, beyond its
+       steering range.
+     - fatal
+     - The tail is always on. The output branch (the second pmos and the mirror's output) is
+       steered onto vctl in an amplified phi2 and folded onto the mirror diode otherwise, by four
+       minimum nmos switches, so the pair never sees a step.
+     - The track bench saves vctl. At tt it held 0.4460 V across a 10-cycle idle run and 0.4456 V
+       across a 40-cycle one (schematic).
+   * - 24
+     - With the tail off, the common source decayed in idle cycles, the pair conducted backwards
+       and the mirror drained vctl, by 265 mV over 40 idle cycles at ff_hot.
+     - serious
+     - Fixed with 23.
+     - The track bench at every corner.
+   * - 25
+     - Integrating only in phi2 gives 0.42 of the correction per amplification, and nothing sets
+       vctl after reset.
+     - serious
+     - The tail is 2.5 times larger (five replica units, about 9 uA at tt). vctl is not reset:
+       godfia has no reset input, and vctl starts from the operating point or from power-up.
+     - The cmloop and track benches.
+   * - 26
+     - The reservoir sweep was run while the loop was stuck, so the new sizes are unproven.
+     - serious
+     - The gains were read again with the fixed detector, at every corner.
+     - Gain bench at every corner.
