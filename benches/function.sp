@@ -9,11 +9,11 @@
 .include $ROOT/benches/sar_load.spice
 
 .param vin_amp=10m vin_f=1meg vin_stop=1 vin_cm={vdd/2}
-.param rip_amp=0 rip_f=1meg rip_start=1 vdd_start=0 t_ramp=250n
+.param rip_amp=0 rip_f=1meg rip_start=1 vdd_start=0 t_ramp=1u
 .include $ROOT/benches/harness.spice
 
 * maximum gain
-vg1 g1_s 0 pwl(0 0 250n {vdd})
+vg1 g1_s 0 pwl(0 0 1u {vdd})
 rg1 g1_s g1 1k
 rg2 g1_s g2 1k
 rg3 g1_s g3 1k
@@ -24,10 +24,10 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(sarp) v(sarn) v(vcm) v(vdd) v(inp) v(inn)
+save v(sarp) v(sarn) v(vcm) v(vdd) v(inp) v(inn) v(xdut.vbn) v(xdut.vbp)
 tran 0.1n 5.03u uic
 set wr_singlescale
 set wr_vecnames
-wrdata samples.txt v(sarp) v(sarn) v(vcm) v(vdd)
+wrdata samples.txt v(sarp) v(sarn) v(vcm) v(vdd) v(xdut.vbn) v(xdut.vbp)
 .endc
 .end

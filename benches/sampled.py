@@ -35,6 +35,12 @@ TONE = 10e-3
 TONE_TOLERANCE = 0.1
 
 
+# power-up: bias nodes within 1 mV, then 30 amplifications for the loop
+READY_TOLERANCE = 1e-3
+READY_AMPLIFICATIONS = 30
+READY_NODES = ("v(xdut.vbn)", "v(xdut.vbp)", "v(vcm)")
+FUNCTION_RECORD = np.arange(160, 200)
+
 # track request: trk read in phi1, the phases in phi2
 READ_TRK = 6e-9
 READ_PHASE = 18.75e-9
@@ -164,9 +170,34 @@ def bench_track(columns):
     }
 
 
+def ready_time(columns):
+    """Time from the end of the supply ramp until every bias node stays within tolerance of its
+    final value, plus the amplifications that the loop needs. Each node is read once a cycle, at
+    the end of amplification, and its final value is the median of the last ten cycles."""
+    time = column(columns, "time")
+    supply = column(columns, "v(vdd)")
+    ramp_end = time[np.argmax(supply >= 0.999 * supply[-1])]
+    cycles = np.arange(int((time[-1] - READ_MID) // PERIOD) + 1)
+    if len(cycles) < 20:
+        raise MeasureError("the record is too short to find the ready time")
+    settled = ramp_end
+    for name in READY_NODES:
+        values = sample(columns, name, cycles, READ_MID)
+        final = np.median(values[-10:])
+        outside = np.nonzero(np.abs(values - final) > READY_TOLERANCE)[0]
+        if len(outside) and outside[-1] >= len(cycles) - 10:
+            raise MeasureError(f"{name} has not settled by the end of the record")
+        if len(outside):
+            settled = max(settled, cycles[outside[-1] + 1] * PERIOD + READ_MID)
+    return settled + READY_AMPLIFICATIONS * PERIOD - ramp_end, ramp_end
+
+
 def bench_function(columns):
-    # the record starts once the bias and vcm have settled from power-up (about 4 us at ss_cold)
-    cycles = np.arange(160, 200)
+    ready, ramp_end = ready_time(columns)
+    cycles = FUNCTION_RECORD
+    if ramp_end + ready > cycles[0] * PERIOD:
+        raise MeasureError(f"the amplifier is ready only {ready * 1e6:.3g} us after the ramp, "
+                           f"after the record starts at cycle {cycles[0]}")
     out = differential(columns, cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
     common = (sample(columns, "v(sarp)", cycles + 1, READ_OUT)
               + sample(columns, "v(sarn)", cycles + 1, READ_OUT)) / 2
@@ -174,6 +205,7 @@ def bench_function(columns):
     return {
         "sndr_db": sndr_db(out, 1),
         "ocm_error_mv": float(np.max(np.abs(common - reset))) * 1e3,
+        "ready_us": ready * 1e6,
     }
 
 

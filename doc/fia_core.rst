@@ -120,27 +120,27 @@ the gain bench run once at each corner outside sign-off).
      - ss_cold (dB)
      - ff_hot (dB)
    * - 0
-     - 2.48
-     - 5.52
-     - 3.92
+     - 2.03
+     - 5.95
+     - 3.98
    * - 1
-     - 6.58
-     - 9.54
-     - 8.02
+     - 6.50
+     - 9.77
+     - 8.10
    * - 2
-     - 10.62
-     - 13.51
-     - 11.98
+     - 10.64
+     - 13.72
+     - 12.04
    * - 3
-     - 14.51
-     - 17.03
-     - 15.77
+     - 14.56
+     - 17.23
+     - 15.84
    * - 4
-     - 18.27
-     - 20.04
-     - 19.48
+     - 18.33
+     - 20.25
+     - 19.55
 
-The steps lie between 3.0 and 4.1 dB at every corner. Each sweep point takes about 45 seconds of
+The steps lie between 3.0 and 4.5 dB at every corner. Each sweep point takes about 45 seconds of
 CPU time, and each gain run about 5 minutes.
 
 Layout

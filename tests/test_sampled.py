@@ -146,10 +146,49 @@ def test_function_reads_the_settled_record(tmp_path):
         "v(sarn)": held(common - difference / 2, 0.0),
         "v(vcm)": lambda t: 0.6 + 0 * t,
         "v(vdd)": lambda t: 1.2 + 0 * t,
+        "v(xdut.vbn)": lambda t: 0.4 + 0 * t,
+        "v(xdut.vbp)": lambda t: 0.8 + 0 * t,
     }, cycles)
     figures = sampled.bench_function(columns)
     assert figures["sndr_db"] == pytest.approx(40.0, abs=1e-6)
     assert figures["ocm_error_mv"] == pytest.approx(20.0, abs=1e-6)
+
+
+def power_up(folder, vbn_settles, vbp_settles, cycles=120):
+    """A 1 us supply ramp, vcm settled, and vbn and vbp 50 mV off until the given times."""
+    return write_samples(folder, {
+        "v(vdd)": lambda t: np.minimum(1.2, 1.2 * t / 1e-6),
+        "v(vcm)": lambda t: 0.6 + 0 * t,
+        "v(xdut.vbn)": lambda t: 0.4 - 0.05 * (t < vbn_settles),
+        "v(xdut.vbp)": lambda t: 0.8 + 0.05 * (t < vbp_settles),
+    }, cycles)
+
+
+def test_ready_time_counts_from_the_ramp_end(tmp_path):
+    ready, ramp_end = sampled.ready_time(power_up(str(tmp_path), 2e-6, 1.5e-6))
+    assert ramp_end == pytest.approx(0.999e-6, abs=0.2e-9)
+    # last unsettled read at cycle 79, settled from the read of cycle 80, then 30 cycles
+    assert ready == pytest.approx(80 * 25e-9 + 24.8e-9 + 30 * 25e-9 - 0.999e-6, abs=0.2e-9)
+
+
+def test_ready_time_takes_the_latest_node_in_either_order(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    first, _ = sampled.ready_time(power_up(str(tmp_path / "a"), 2e-6, 1.5e-6))
+    second, _ = sampled.ready_time(power_up(str(tmp_path / "b"), 1.5e-6, 2e-6))
+    assert first == pytest.approx(second, abs=1e-12)
+
+
+def test_ready_time_of_a_node_still_moving_fails(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.ready_time(power_up(str(tmp_path), 2.9e-6, 1e-6, cycles=120))
+
+
+def test_ready_time_without_a_bias_node_fails(tmp_path):
+    columns = power_up(str(tmp_path), 2e-6, 1.5e-6)
+    del columns["v(xdut.vbp)"]
+    with pytest.raises(sampled.MeasureError):
+        sampled.ready_time(columns)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -482,3 +521,16 @@ def test_track_with_an_inverted_sample_fails(tmp_path):
     columns["v(sarp)"], columns["v(sarn)"] = columns["v(sarn)"], columns["v(sarp)"]
     with pytest.raises(sampled.MeasureError):
         sampled.bench_track(columns)
+
+
+def test_function_record_before_ready_fails(tmp_path):
+    columns = write_samples(tmp_path, {
+        "v(sarp)": lambda t: 0.6 + 0 * t,
+        "v(sarn)": lambda t: 0.6 + 0 * t,
+        "v(vcm)": lambda t: 0.6 + 0 * t,
+        "v(vdd)": lambda t: 1.2 + 0 * t,
+        "v(xdut.vbn)": lambda t: 0.4 - 0.05 * (t < 3.5e-6),
+        "v(xdut.vbp)": lambda t: 0.8 + 0 * t,
+    }, 202)
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_function(columns)
