@@ -8,7 +8,7 @@ CONFIG := signoff/godfia.toml
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png test signoff sim ron-sweep gate-bias-op phase-timing authority cres-sweep clean
+.PHONY: all netlists layout layout-png test signoff sim ron-sweep gate-bias-op phase-timing authority cres-sweep crossings clean
 
 all: netlists
 
@@ -45,6 +45,16 @@ RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep
 
 $(RUNS): netlists
 	for corner in $(CORNERS); do scripts/run_deck.sh runs/$(subst -,_,$@).sp $$corner; done
+
+# each block's shortest bench once at the crossings of the corners, recorded in doc/crossings.rst
+CROSSINGS := ss_hot ff_lowv ff_cold ss_bcs ff_wcs
+CROSSING_DECKS := runs/phase_timing.sp benches/startup.sp runs/ron_sweep.sp benches/core.sp benches/gain.sp
+
+crossings: netlists
+	for corner in $(CROSSINGS); do for deck in $(CROSSING_DECKS); do echo "$$deck $$corner"; done; done | \
+	  xargs -P 3 -n 2 scripts/run_deck.sh > build/crossings.log 2>&1 || { tail -40 build/crossings.log; exit 1; }
+	for corner in $(CROSSINGS); do python3 benches/sampled.py gain --dir build/runs/gain_$$corner; done
+	grep -E "^[a-z_0-9]+ = |run_deck" build/crossings.log
 
 clean:
 	rm -rf build

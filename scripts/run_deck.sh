@@ -14,6 +14,11 @@ case $corner in
   tt)      mos=mos_tt; res=res_typ; cap=cap_typ; vdd=1.2;  temp=27 ;;
   ss_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-40 ;;
   ff_hot)  mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=85 ;;
+  ss_hot)  mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=85 ;;
+  ff_lowv) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=85 ;;
+  ff_cold) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=-40 ;;
+  ss_bcs)  mos=mos_ss; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=-40 ;;
+  ff_wcs)  mos=mos_ff; res=res_wcs; cap=cap_wcs; vdd=1.32; temp=85 ;;
   *) echo "run_deck: unknown corner $corner" >&2; exit 2 ;;
 esac
 
