@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=circuits/%.spice)
 CORNERS := tt ss_cold ff_hot
 CONFIG := signoff/godfia.toml
 
-.PHONY: all netlists test signoff sim ron-sweep gate-bias-op phase-timing authority cres-sweep clean
+.PHONY: all netlists test signoff sim $(RUNS) clean
 
 all: netlists
 
@@ -26,7 +26,7 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # design-review runs at every corner, recorded in doc/; the deck is the target with underscores
-RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep
+RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
 
 $(RUNS): netlists
 	for corner in $(CORNERS); do scripts/run_deck.sh runs/$(subst -,_,$@).sp $$corner; done

@@ -3,8 +3,9 @@ Gate bias
 
 ``gate_bias`` sets the reset levels of the core gates and the output common
 mode. It contains a constant-gm reference with its start-up circuit, two
-replica diodes that give vbn and vbp, a steering pair that moves current
-between the replicas under control of vctl, and the vcm divider. Every
+replica diodes, a steering pair that moves current between the replicas
+under control of vctl, a push-pull drive that copies each replica onto vbn
+or vbp, and the vcm divider with its power-up precharge. Every
 figure on this page comes from the schematic netlist
 ``circuits/gate_bias.spice``, run through ``scripts/run_deck.sh`` with the
 deck and corner named beside it.
@@ -20,8 +21,8 @@ Ports
 Port   Direction Use
 ====== ========= ==============================================================
 vctl   input     loop-filter node, drives two gates only (no DC current)
-vbn    output    nmos gate reset level, referred to vss, 2.3 pF to vss inside
-vbp    output    pmos gate reset level, referred to vdd, 2.3 pF to vdd inside
+vbn    output    nmos gate reset level, referred to vss, 4.5 pF to vss inside
+vbp    output    pmos gate reset level, referred to vdd, 4.5 pF to vdd inside
 vcm    output    vdd/2 from a poly divider, 20 pF to vss inside
 vdd    inout     supply, pmos bulks
 vss    inout     ground, nmos bulks, resistor bodies
@@ -43,27 +44,73 @@ Reference
 
 Replicas
    The nmos replica MN6 (W = 1 um, L = 0.3 um) and the pmos replica MP7
-   (W = 2 um, L = 0.3 um) are single core units connected as diodes. Each
-   gets a fixed share of Iref/12 (MP3 into vbn, MN3 out of vbp) plus a
-   steered share.
+   (W = 2 um, L = 0.3 um) are single core units connected as diodes on the
+   internal nodes ``refn`` and ``refp``. Each gets a fixed share of Iref/12
+   (MP3 into ``refn``, MN3 out of ``refp``) plus a steered share. The
+   replica nodes carry no load and no decoupling, so they settle in a few
+   hundred nanoseconds.
 
 Steering
    MP4 supplies a tail of Iref to the pmos pair MP5 (gate vctl) and MP6
    (gate ``tap``). The tail is large against the fixed shares, so vctl can
    move each replica current by a factor of about 13 and (vbn + vbp)/2 by
    about 0.35 V per volt near the tap. With a tail of Iref/6 the loop had
-   too little range (see *Common-mode loop without range*). The tap-side drain feeds the nmos replica. The vctl-side
-   drain goes through the mirror MN4 and MN5 and is pulled out of the pmos
-   replica. The sinks MN3 and MN5 share the cascode MN9, which holds their
-   drains within 50 mV of the drain voltage of MN1. Without it the lv nmos
-   drain-induced barrier lowering gives 35% of mirror error at the vbp
-   level. MP8, MN7 and MN8 bias the cascode.
+   too little range (see *Common-mode loop without range*). The tap-side
+   drain feeds the nmos replica. The vctl-side drain goes through the
+   mirror MN4 and MN5 and is pulled out of the pmos replica. The drive
+   below copies the replica voltages, so the steering of vbn and vbp by
+   vctl is within 3% of what it was when the replicas drove the outputs
+   (see the operating point). The sinks MN3
+   and MN5 share the cascode MN9, which holds their drains within 50 mV of
+   the drain voltage of MN1. Without it the lv nmos drain-induced barrier
+   lowering gives 35% of mirror error at the vbp level. MP8, MN7 and MN8
+   bias the cascode.
+
+Drive of vbn
+   The output diode MN10 is two nmos replica units, so it carries about
+   twice the replica current at the replica voltage. MN11 senses vbn and
+   MN12 senses ``refn``. The pmos mirror MP11 and MP12 compares their
+   currents on node ``pgn``, which has no load other than the gate of the
+   pull-up MP10, so any difference of a few millivolts swings ``pgn``
+   across most of the supply. MP10 then supplies what MN10 sinks at rest
+   and many times that when vbn falls. When vbn rises, MN10
+   sinks more and MP10 turns off. A second comparison on node ``qn`` (MP16
+   against MN16, which is 1.5 times MN12) stays at vss within 10 to 15 mV
+   of balance and otherwise turns on the pull-down MN17, so a large
+   upward step is not left to the diode alone.
+
+Drive of vbp
+   The same circuit with the polarities swapped: the output diode MP13
+   (two pmos replica units), the sense pair MP14 and MP15, the nmos mirror
+   MN14 and MN15 on node ``pgp``, the pull-down MN13, and the boost
+   comparison on node ``qp`` (MN18 against MP18) that drives the pull-up
+   MP19. MP18 is 2.5 times MP15 because the drain-induced barrier lowering
+   of MN18 at ff_hot otherwise left MP19 conducting about 2 uA at rest.
+
+Decoupling
+   C2 (vbn to vss) and C1 (vbp to vdd) are 4.5 pF each. When the core
+   gates reconnect after a change of input common mode, the 2 pF of gates
+   on each node share their charge with this capacitor first, so it
+   roughly halves the first deviation that the drive has to remove. In
+   trial runs at tt, 4.5 pF left a smaller first deviation after a
+   rail-to-rail step than 2.3 pF and did not slow the recovery.
 
 vcm divider
    Four equal rppd resistors of 30 kohm (R2 to R5) split vdd. vcm is the
    middle node and ``tap`` is the lower one at vdd/4. Four 5 pF cap_cmim
    filter vcm, and the tap inherits that filtering. The string draws 10 uA
    at tt.
+
+vcm precharge
+   After power-up MP22 charges C7 (1.35 pF) with Iref/12. Until ``ready``
+   crosses the threshold of the first of four inverters, MP25 and MN25
+   connect a second divider of two 20 kohm rppd resistors (R6 and R7)
+   across the supply, which pulls vcm to vdd/2 with a time constant of
+   about 0.15 us. The precharge ends 1.5 us (ff_hot) to 4.9 us (ss_cold)
+   after the supply ramp and draws 27 to 33 uA while it lasts. The four
+   inverters open both switches within a nanosecond of each other. MP25
+   is twice as wide as MN25, so its larger junction charge and its higher
+   on-resistance leave vcm within about 1 mV when the switches open.
 
 Use
 ---
@@ -76,21 +123,24 @@ about 150 mV of room either side. Beyond the steering range the replica
 currents stop at the fixed share or at the fixed share plus the whole tail,
 so a saturated integrator cannot starve the core.
 
-The DC output resistance of vbn and vbp is 23 to 39 kohm, so an average
-load current of 0.1 uA moves them by about 3 mV. The internal decoupling
-and the 1 pF of core gates hold the charge of one cycle (1 fC gives about
-0.3 mV). vcm has a DC output resistance of 27 to 32 kohm.
+The DC output resistance of vbn and vbp is 0.57 to 0.79 kohm, so a load
+current of 1 uA moves them by less than 1 mV. vcm has a DC output
+resistance of 27 to 32 kohm. A change of the input common mode between two
+amplifications leaves charge on vbn and vbp, which the drive removes within
+a few cycles (see *Common-mode steps of the gates*). Allow the number of
+idle cycles given there after a change of input channel.
 
 Operating point
 ---------------
 
 The figures come from ``runs/gate_bias_op.sp`` (``make gate-bias-op``). The
-deck finds the tap voltage and then solves the operating point with vctl
-at the tap (balance) and 50 mV either side. Loads are 1 pF cap_cmim from
-vbn to vss, from vbp to vdd and from vcm to vss, and the supply is fed
-through 1 ohm. The same deck ramps the supply in 1 us with vctl at balance
-and finds the supply current, vbn, vbp and vcm after 40 us within 0.1 nA
-and 0.001 mV of the operating point at every corner.
+deck finds the tap voltage and then solves the operating point with vctl at
+the tap (balance) and 50 mV either side. The replica currents are those of
+MN6 and MP7, and vbn and vbp are read at the outputs of the drive. Loads
+are 1 pF cap_cmim from vbn to vss, from vbp to vdd and from vcm to vss, and
+the supply is fed through 1 ohm. The same deck ramps the supply in 1 us
+with vctl at balance and finds the supply current, vbn, vbp and vcm after
+40 us within 0.1 nA and 0.001 mV of the operating point at every corner.
 
 .. list-table:: Operating point (runs/gate_bias_op.sp, schematic)
    :header-rows: 1
@@ -120,49 +170,52 @@ and 0.001 mV of the operating point at every corner.
      - 2.28 / 1.73 / 1.17
      - 3.22 / 2.63 / 2.00
    * - vbn, -50 mV / balance / +50 mV (V)
-     - 0.411 / 0.431 / 0.446
-     - 0.335 / 0.354 / 0.369
-     - 0.267 / 0.285 / 0.300
+     - 0.411 / 0.431 / 0.445
+     - 0.334 / 0.353 / 0.368
+     - 0.265 / 0.283 / 0.298
    * - vbp, -50 mV / balance / +50 mV (V)
-     - 0.581 / 0.597 / 0.619
-     - 0.756 / 0.772 / 0.793
-     - 0.938 / 0.953 / 0.971
+     - 0.580 / 0.595 / 0.618
+     - 0.756 / 0.772 / 0.792
+     - 0.939 / 0.954 / 0.972
    * - vcm (V)
      - 0.540
      - 0.600
      - 0.660
    * - supply current at balance (uA)
-     - 15.5
-     - 21.9
-     - 29.7
+     - 23.0
+     - 32.8
+     - 44.9
    * - power at balance (uW)
-     - 16.7
-     - 26.2
-     - 39.2
+     - 24.9
+     - 39.4
+     - 59.3
    * - dvbn/dvctl, dvbp/dvctl over +-50 mV
-     - 0.347 / 0.381
-     - 0.339 / 0.365
-     - 0.333 / 0.336
+     - 0.339 / 0.382
+     - 0.330 / 0.363
+     - 0.324 / 0.331
    * - vctl offset for 10% / 90% of the tail on the tap side (mV)
      - -85 / +84
      - -118 / +117
      - -151 / +149
    * - DC output resistance vbn / vbp / vcm (kohm)
-     - 33 / 39 / 32
-     - 27 / 32 / 30
-     - 23 / 27 / 27
+     - 0.79 / 0.63 / 32
+     - 0.65 / 0.66 / 30
+     - 0.57 / 0.73 / 27
    * - vcm -3 dB corner from vdd (kHz)
      - 211
      - 253
      - 309
    * - CPU time of the run (s)
-     - 1.5
-     - 1.2
-     - 1.1
+     - 3.8
+     - 3.3
+     - 3.4
 
 The tail stays in saturation with at least 180 mV beyond its Vdsat at
-ss_cold. The power at tt is 26 uW against the budget of 40 uW, of which the
-vcm string takes 12 uW.
+ss_cold. The steering by vctl is within 3% of what the replicas gave when
+they drove vbn and vbp themselves. The power at tt is 39 uW. The reference,
+replicas and vcm string take 26 uW of it against their budget of 40 uW,
+and the drive of vbn and vbp takes the rest against its own budget of
+30 uW (see the drive currents below).
 
 Start-up
 --------
@@ -193,7 +246,7 @@ out and ends ngspice with exit code 1.
      - 3.07
      - 4.52
    * - settle_1us_us
-     - 0
+     - 0.001
      - 0
      - 0
    * - settle_100us_us
@@ -201,34 +254,161 @@ out and ends ngspice with exit code 1.
      - 0
      - 0
    * - settle_zero_us
-     - 0.160
-     - 0.101
-     - 0.065
+     - 0.174
+     - 0.106
+     - 0.068
    * - settle_us (limit 5)
-     - 0.160
-     - 0.101
-     - 0.065
+     - 0.174
+     - 0.106
+     - 0.068
    * - supply at 90% of iref, 1 us / 100 us ramp (V)
-     - 1.07 / 0.92
-     - 0.95 / 0.97
+     - 1.08 / 0.92
+     - 0.96 / 0.97
      - 0.99 / 1.00
    * - vbn / vbp / vcm within 1 mV, 1 us ramp (us after vdd crosses)
-     - 3.1 / 3.3 / 4.3
-     - 2.7 / 2.7 / 3.7
-     - 2.2 / 2.3 / 3.1
+     - 0.61 / 0.63 / 4.95
+     - 0.55 / 0.56 / 2.83
+     - 0.52 / 0.52 / 0.74
    * - CPU time of the run (s)
-     - 2.4
-     - 1.7
-     - 1.5
+     - 5.9
+     - 5.0
+     - 4.6
 
-On both ramps the reference reaches 90% before vdd reaches 1.08 V (the
-supply row is read from the printed ``t_ref_a`` and ``t_ref_b``). vbn, vbp
-and vcm take longer than the reference because they charge their
-decoupling from the replica currents and the divider. Allow about 5 us
-after power-up before the bias levels are final.
+The reference reaches 90% before vdd reaches its final value on both
+ramps, except on the 1 us ramp at ss_cold, where it arrives 1 ns after
+(the supply row is read from the printed ``t_ref_a`` and ``t_ref_b``). vbn
+and vbp follow their replicas within about 0.6 us at every corner. vcm is
+held by the precharge until it ends, which at ss_cold is 4.9 us after the
+ramp, and it is within about 1 mV from well before then. Allow 1 us after
+power-up before vbn and vbp are final and 5 us before vcm is.
 
 The same bench run on the first-cut netlist without MS3 failed at ss_cold, because the
 zero-current start never leaves that state. At tt and ff_hot the leakage
 of the reference starts it without help (``settle_zero_us`` of 2.9 and
 0.13), so a planted fault on the start-up circuit is caught at ss_cold
 only.
+
+Common-mode steps of the gates
+------------------------------
+
+Every phi1e reconnects two core gates of 1 pF each to vbn and two to vbp.
+When the input common mode changes between two amplifications, the charge
+of that change arrives on the bias nodes in the next phi1e. The figures
+below come from ``runs/bias_cm_step.sp`` (``make bias-cm-step``), run on the
+schematic. The deck loads seven copies of the block as the core does, with
+two 1 pF cap_cmim per bias node reached through ``boot_switch`` instances
+of the core's width (2 um), and gives each copy its own step size. phi1e
+is high for 10.5 ns of every 25 ns with 100 ps edges through 50 ohm. The
+far plates are driven through 500 ohm and move from vss by the step when
+phi1e rises in cycle 12, and back in cycle 32, as the input plates do when
+the track switch closes. vctl is held at the tap through 10 kohm. vbn and
+vbp are sampled 100 ps before each fall of phi1e. The deviation is the
+larger of the up and down steps at the end of the first phi1e after the
+step. The cycles are the further phi1e windows until both nodes stay
+within 1 mV of their values before the step, so 0 means that the step
+settles within its own phi1e.
+
+.. list-table:: Common-mode steps of the gates (runs/bias_cm_step.sp, schematic)
+   :header-rows: 1
+
+   * - Step of the far plates
+     - ss_cold deviation vbn / vbp (mV)
+     - ss_cold cycles
+     - tt deviation vbn / vbp (mV)
+     - tt cycles
+     - ff_hot deviation vbn / vbp (mV)
+     - ff_hot cycles
+   * - 10 mV
+     - 2.1 / 2.2
+     - 1
+     - 1.9 / 1.8
+     - 1
+     - 1.7 / 1.4
+     - 1
+   * - 20 mV
+     - 4.3 / 4.5
+     - 2
+     - 3.9 / 3.7
+     - 2
+     - 3.4 / 2.9
+     - 2
+   * - 50 mV
+     - 11.5 / 12.3
+     - 4
+     - 10.3 / 10.6
+     - 3
+     - 8.5 / 8.6
+     - 3
+   * - 0.1 V
+     - 24.4 / 25.7
+     - 5
+     - 21.9 / 23.3
+     - 4
+     - 13.4 / 20.3
+     - 3
+   * - 0.2 V
+     - 42.0 / 52.1
+     - 7
+     - 26.0 / 49.0
+     - 3
+     - 22.7 / 44.6
+     - 4
+   * - 0.5 V
+     - 74.5 / 90.3
+     - 5
+     - 66.2 / 77.2
+     - 5
+     - 82.3 / 56.5
+     - 3
+   * - vss to vdd
+     - 229.6 / 234.4
+     - 6
+     - 247.2 / 191.6
+     - 6
+     - 250.6 / 113.6
+     - 5
+
+No step settles within its own phi1e, not even 10 mV, so the largest such
+step (``largest_step_one_phase_mv``) is below the smallest one tested. The
+first deviation is about a fifth of the step for small steps, and the
+drive removes it within one to two further cycles. A rail-to-rail step,
+such as a change of input channel, needs at most 6 further cycles at
+every corner, and every step tested is back within 1 mV after 7. Note
+that the deviation of the first phi1e is the error of the gate reset
+levels in the first amplification after the step. Without the drive, the
+replica currents of about 1 uA would have needed microseconds to return
+the 2.6 pC of a rail-to-rail step at ff_hot.
+
+The run took 276 s at tt, 345 s at ss_cold and 288 s at ff_hot of wall
+time, with the three corners running at once.
+
+Drive currents
+~~~~~~~~~~~~~~
+
+The same deck reads the supply current of each drive at its operating
+point with vctl at the tap. This is the push-pull line of the power budget.
+
+.. list-table:: Drive currents at rest (runs/bias_cm_step.sp, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - drive of vbn (uA)
+     - 4.57
+     - 6.10
+     - 8.09
+   * - drive of vbp (uA)
+     - 2.98
+     - 4.85
+     - 7.12
+   * - power of both drives (uW)
+     - 8.1
+     - 13.1
+     - 20.1
+
+The currents follow the replica currents. With vctl 50 mV from the tap,
+the replica current of one side rises by up to 37% (see the operating
+point table), so the drive of vbn at ff_hot would reach about 10 uA. That
+case was estimated from the replica currents and was not simulated.

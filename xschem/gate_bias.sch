@@ -2,7 +2,8 @@ v {xschem version=3.4.8RC file_version=1.2}
 G {}
 K {}
 V {}
-S {}
+S {* Start the precharge chain in its idle state. From an all-zero guess the operating point met a singular matrix.
+.nodeset v(pre)=0 v(rdb)=0}
 E {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=vctl}
 C {opin.sym} -200 -360 0 0 {name=p2 lab=vbn}
@@ -77,7 +78,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1150 0 0 0 {name=MP3 l=1u w=1u ng=1 m=1 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1170 -30 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1170 30 0 1 {name=l63 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1170 30 0 1 {name=l63 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 1130 0 0 0 {name=l64 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1170 0 0 1 {name=l65 sig_type=std_logic lab=vdd}
 T {Iref/12 into the nmos replica,\nthe floor of the steering range} 1090 45 0 0 0.2 0.2 {}
@@ -110,7 +111,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=MP6 l=1u w=4u ng=4 m=1 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.91p ad=0.91p ps=6.82u pd=6.82u}
 C {lab_pin.sym} 1970 -30 0 1 {name=l87 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1970 30 0 1 {name=l88 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1970 30 0 1 {name=l88 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 1930 0 0 0 {name=l89 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1970 0 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {matches MP5} 1890 45 0 0 0.2 0.2 {}
@@ -130,31 +131,31 @@ C {lab_pin.sym} 1970 280 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1930 250 0 0 {name=l101 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 1970 250 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {matches MN4} 1890 295 0 0 0.2 0.2 {}
-T {core replicas} 2190 -130 0 0 0.2 0.2 {}
+T {core replicas, unloaded} 2190 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 0 0 0 {name=MP7 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2270 -30 0 1 {name=l106 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2270 30 0 1 {name=l107 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2230 0 0 0 {name=l108 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2270 30 0 1 {name=l107 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 2230 0 0 0 {name=l108 sig_type=std_logic lab=refp}
 C {lab_pin.sym} 2270 0 0 1 {name=l109 sig_type=std_logic lab=vdd}
 T {one core pmos unit} 2190 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 250 0 0 {name=MN6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2270 220 0 1 {name=l112 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2270 220 0 1 {name=l112 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 2270 280 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2230 250 0 0 {name=l114 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2230 250 0 0 {name=l114 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 2270 250 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {one core nmos unit} 2190 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2550 0 0 0 {name=C1 model=cap_cmim w=39u l=39u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2550 0 0 0 {name=C1 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 2550 -30 0 0 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2550 30 0 0 {name=l119 sig_type=std_logic lab=vbp}
-T {2.3 pF, 2 pF at cap_bcs} 2490 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2550 250 0 0 {name=C2 model=cap_cmim w=39u l=39u m=1 spiceprefix=X}
+T {4.5 pF, halves the jump of a gate step} 2490 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2550 250 0 0 {name=C2 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 2550 220 0 0 {name=l122 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2550 280 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {2.3 pF, 2 pF at cap_bcs} 2490 295 0 0 0.2 0.2 {}
+T {4.5 pF, halves the jump of a gate step} 2490 295 0 0 0.2 0.2 {}
 T {vcm divider, tap at vdd/4} 2790 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2850 0 0 0 {name=R2 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2850 -30 0 0 {name=l127 sig_type=std_logic lab=vdd}
@@ -216,8 +217,256 @@ T {lower diode of the stack} 1090 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 850 0 0 {name=MN9 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.91p ad=0.91p ps=6.82u pd=6.82u}
-C {lab_pin.sym} 1420 820 0 1 {name=l178 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1420 820 0 1 {name=l178 sig_type=std_logic lab=refp}
 C {lab_pin.sym} 1420 880 0 1 {name=l179 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1380 850 0 0 {name=l180 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1420 850 0 1 {name=l181 sig_type=std_logic lab=vss}
 T {cascode, same density as MN7} 1340 895 0 0 0.2 0.2 {}
+T {vbn drive: output diode, current comparison, pull-up and pull-down boost} 3590 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 250 0 0 {name=MN10 l=0.3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.53p ad=0.53p ps=4.06u pd=4.06u}
+C {lab_pin.sym} 3670 220 0 1 {name=l301 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3670 280 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3630 250 0 0 {name=l303 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3670 250 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {two replica units, twice the replica current at rest} 3590 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 0 0 0 {name=MP10 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 3670 30 0 1 {name=l305 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3670 -30 0 1 {name=l306 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3630 0 0 0 {name=l307 sig_type=std_logic lab=pgn}
+C {lab_pin.sym} 3670 0 0 1 {name=l308 sig_type=std_logic lab=vdd}
+T {pull-up, near off at rest,\nhundreds of uA with pgn low} 3590 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 250 0 0 {name=MN11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3920 220 0 1 {name=l309 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3920 280 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3880 250 0 0 {name=l311 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3920 250 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {senses vbn} 3840 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 250 0 0 {name=MN12 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4170 220 0 1 {name=l313 sig_type=std_logic lab=pgn}
+C {lab_pin.sym} 4170 280 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4130 250 0 0 {name=l315 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 4170 250 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {matches MN11, senses refn} 4090 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 0 0 0 {name=MP11 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3920 30 0 1 {name=l317 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3920 -30 0 1 {name=l318 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3880 0 0 0 {name=l319 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3920 0 0 1 {name=l320 sig_type=std_logic lab=vdd}
+T {density of MP10, so sn sits at pgn} 3840 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4150 0 0 0 {name=MP12 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4170 30 0 1 {name=l321 sig_type=std_logic lab=pgn}
+C {lab_pin.sym} 4170 -30 0 1 {name=l322 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4130 0 0 0 {name=l323 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 4170 0 0 1 {name=l324 sig_type=std_logic lab=vdd}
+T {matches MP11} 4090 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MP16 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4420 30 0 1 {name=l325 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 4420 -30 0 1 {name=l326 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4380 0 0 0 {name=l327 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 4420 0 0 1 {name=l328 sig_type=std_logic lab=vdd}
+T {matches MP11} 4340 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 250 0 0 {name=MN16 l=2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+C {lab_pin.sym} 4420 220 0 1 {name=l329 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 4420 280 0 1 {name=l330 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4380 250 0 0 {name=l331 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 4420 250 0 1 {name=l332 sig_type=std_logic lab=vss}
+T {1.5 x MN12 holds qn low\nwithin about 15 mV of balance} 4340 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4650 250 0 0 {name=MN17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4670 220 0 1 {name=l333 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 4670 280 0 1 {name=l334 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4630 250 0 0 {name=l335 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 4670 250 0 1 {name=l336 sig_type=std_logic lab=vss}
+T {pull-down boost} 4590 295 0 0 0.2 0.2 {}
+T {vbp drive, the same with the polarities swapped} 4890 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4950 0 0 0 {name=MP13 l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.06p ad=1.06p ps=7.06u pd=7.06u}
+C {lab_pin.sym} 4970 30 0 1 {name=l337 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4970 -30 0 1 {name=l338 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4930 0 0 0 {name=l339 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4970 0 0 1 {name=l340 sig_type=std_logic lab=vdd}
+T {two replica units} 4890 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4950 250 0 0 {name=MN13 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 4970 220 0 1 {name=l341 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4970 280 0 1 {name=l342 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4930 250 0 0 {name=l343 sig_type=std_logic lab=pgp}
+C {lab_pin.sym} 4970 250 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {pull-down} 4890 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 0 0 0 {name=MP14 l=1.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 5220 30 0 1 {name=l345 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 5220 -30 0 1 {name=l346 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5180 0 0 0 {name=l347 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5220 0 0 1 {name=l348 sig_type=std_logic lab=vdd}
+T {senses vbp} 5140 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5450 0 0 0 {name=MP15 l=1.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 5470 30 0 1 {name=l349 sig_type=std_logic lab=pgp}
+C {lab_pin.sym} 5470 -30 0 1 {name=l350 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5430 0 0 0 {name=l351 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 5470 0 0 1 {name=l352 sig_type=std_logic lab=vdd}
+T {matches MP14, senses refp} 5390 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 250 0 0 {name=MN14 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 5220 220 0 1 {name=l353 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 5220 280 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5180 250 0 0 {name=l355 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 5220 250 0 1 {name=l356 sig_type=std_logic lab=vss}
+T {density of MN13} 5140 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5450 250 0 0 {name=MN15 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 5470 220 0 1 {name=l357 sig_type=std_logic lab=pgp}
+C {lab_pin.sym} 5470 280 0 1 {name=l358 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5430 250 0 0 {name=l359 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 5470 250 0 1 {name=l360 sig_type=std_logic lab=vss}
+T {matches MN14} 5390 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 250 0 0 {name=MN18 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 5720 220 0 1 {name=l361 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 5720 280 0 1 {name=l362 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5680 250 0 0 {name=l363 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 5720 250 0 1 {name=l364 sig_type=std_logic lab=vss}
+T {matches MN14} 5640 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 0 0 0 {name=MP18 l=1.2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {lab_pin.sym} 5720 30 0 1 {name=l365 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 5720 -30 0 1 {name=l366 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5680 0 0 0 {name=l367 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 5720 0 0 1 {name=l368 sig_type=std_logic lab=vdd}
+T {2.5 x MP15, wider than the\nn side against MN18 DIBL at ff_hot} 5640 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5950 0 0 0 {name=MP19 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 5970 30 0 1 {name=l369 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5970 -30 0 1 {name=l370 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5930 0 0 0 {name=l371 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 5970 0 0 1 {name=l372 sig_type=std_logic lab=vdd}
+T {pull-up boost} 5890 45 0 0 0.2 0.2 {}
+T {vcm precharge after power-up} 6190 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6250 0 0 0 {name=MP22 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 6270 30 0 1 {name=l373 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 6270 -30 0 1 {name=l374 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6230 0 0 0 {name=l375 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 6270 0 0 1 {name=l376 sig_type=std_logic lab=vdd}
+T {Iref/12 into C7} 6190 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6250 250 0 0 {name=C7 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 6250 220 0 0 {name=l377 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 6250 280 0 0 {name=l378 sig_type=std_logic lab=vss}
+T {1.35 pF, precharge ends 1.5 us\n(ff_hot) to 4.9 us (ss_cold) after the ramp} 6190 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 0 0 0 {name=MP26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 6520 30 0 1 {name=l379 sig_type=std_logic lab=rdb}
+C {lab_pin.sym} 6520 -30 0 1 {name=l380 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6480 0 0 0 {name=l381 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 6520 0 0 1 {name=l382 sig_type=std_logic lab=vdd}
+T {four inverters,\nso the switches open within 1 ns} 6440 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 250 0 0 {name=MN26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 6520 220 0 1 {name=l383 sig_type=std_logic lab=rdb}
+C {lab_pin.sym} 6520 280 0 1 {name=l384 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 250 0 0 {name=l385 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 6520 250 0 1 {name=l386 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6750 0 0 0 {name=MP27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 6770 30 0 1 {name=l387 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 6770 -30 0 1 {name=l388 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6730 0 0 0 {name=l389 sig_type=std_logic lab=rdb}
+C {lab_pin.sym} 6770 0 0 1 {name=l390 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6750 250 0 0 {name=MN27 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 6770 220 0 1 {name=l391 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 6770 280 0 1 {name=l392 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6730 250 0 0 {name=l393 sig_type=std_logic lab=rdb}
+C {lab_pin.sym} 6770 250 0 1 {name=l394 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 0 0 0 {name=MP23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 7020 30 0 1 {name=l395 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 7020 -30 0 1 {name=l396 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6980 0 0 0 {name=l397 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 7020 0 0 1 {name=l398 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 250 0 0 {name=MN23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 7020 220 0 1 {name=l399 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 7020 280 0 1 {name=l400 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6980 250 0 0 {name=l401 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 7020 250 0 1 {name=l402 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7250 0 0 0 {name=MP24 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 7270 30 0 1 {name=l403 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 7270 -30 0 1 {name=l404 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7230 0 0 0 {name=l405 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 7270 0 0 1 {name=l406 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7250 250 0 0 {name=MN24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 7270 220 0 1 {name=l407 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 7270 280 0 1 {name=l408 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7230 250 0 0 {name=l409 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 7270 250 0 1 {name=l410 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7500 0 0 0 {name=MP25 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.12p ad=2.12p ps=13.06u pd=13.06u}
+C {lab_pin.sym} 7520 30 0 1 {name=l411 sig_type=std_logic lab=top}
+C {lab_pin.sym} 7520 -30 0 1 {name=l412 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7480 0 0 0 {name=l413 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 7520 0 0 1 {name=l414 sig_type=std_logic lab=vdd}
+T {header, twice the footer: its weaker\ndrive offsets its larger junction} 7440 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7750 0 0 0 {name=R6 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7750 -30 0 0 {name=l415 sig_type=std_logic lab=top}
+C {lab_pin.sym} 7750 30 0 0 {name=l416 sig_type=std_logic lab=vcm}
+T {20 kohm, vcm within 1 mV at the end} 7690 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7750 250 0 0 {name=R7 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7750 220 0 0 {name=l417 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 7750 280 0 0 {name=l418 sig_type=std_logic lab=bot}
+T {20 kohm} 7690 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7500 250 0 0 {name=MN25 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 7520 220 0 1 {name=l419 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 7520 280 0 1 {name=l420 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7480 250 0 0 {name=l421 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 7520 250 0 1 {name=l422 sig_type=std_logic lab=vss}
+T {footer} 7440 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6250 500 0 0 {name=MN28 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 6270 470 0 1 {name=l400 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 6270 530 0 1 {name=l401 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6230 500 0 0 {name=l402 sig_type=std_logic lab=start}
+C {lab_pin.sym} 6270 500 0 1 {name=l403 sig_type=std_logic lab=vss}
+T {holds ready low while the reference is off,\nso the precharge has one DC state} 6190 545 0 0 0.2 0.2 {}
