@@ -8,7 +8,7 @@ CONFIG := signoff/godfia.toml
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png test signoff sim ron-sweep gate-bias-op phase-timing authority cres-sweep crossings clean
+.PHONY: all netlists layout layout-png test signoff sim $(RUNS) crossings clean
 
 all: netlists
 
@@ -41,7 +41,7 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # design-review runs at every corner, recorded in doc/; the deck is the target with underscores
-RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep
+RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
 
 $(RUNS): netlists
 	for corner in $(CORNERS); do scripts/run_deck.sh runs/$(subst -,_,$@).sp $$corner; done
