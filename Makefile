@@ -5,6 +5,7 @@ CELLS := fia_core tg_switch boot_switch phase_gen cm_detector gate_bias
 NETLISTS := $(CELLS:%=circuits/%.spice)
 CORNERS := tt ss_cold ff_hot
 CONFIG := signoff/godfia.toml
+RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -41,8 +42,6 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # design-review runs at every corner, recorded in doc/; the deck is the target with underscores
-RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
-
 $(RUNS): netlists
 	for corner in $(CORNERS); do scripts/run_deck.sh runs/$(subst -,_,$@).sp $$corner; done
 
