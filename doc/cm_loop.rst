@@ -5,10 +5,12 @@ The common-mode detector (``cm_detector``) couples both outputs through 25 fF on
 that is held at vss in phi1 and released when phi1 falls. A small nmos tracks the sense node onto
 a 30 fF hold node during phi2 and holds its value at the end of amplification. In phi1 a second
 nmos passes that value on to a second 30 fF hold node, which a pmos pair compares with vss. The
-pair's tail (two pmos replica units, about 3.5 uA at tt) is always on, and its output drives the
-200 fF loop filter through an nmos mirror, so vctl integrates the held error over the whole cycle.
-vctl steers the reference current in ``gate_bias`` between the nmos and pmos replicas. A rise of
-vctl raises vbn and vbp, so the nmos devices get stronger and the pmos devices weaker.
+pair's tail (five pmos replica units, about 9 uA at tt) is always on. Its output branch, the
+second pmos and the mirror's output device, is steered onto the 200 fF loop filter only during
+an amplified phi2 and is folded onto the mirror diode otherwise, so vctl moves once per
+amplification by an amount set by the previous amplification's error, and holds through idle
+cycles. vctl steers the reference current in ``gate_bias`` between the nmos and pmos replicas. A
+rise of vctl raises vbn and vbp, so the nmos devices get stronger and the pmos devices weaker.
 
 The loop settles where the output common mode at the end of amplification equals vcm. It does
 so inside its range at every corner, but it leaves the reservoir midpoint 35 to 67 mV below vdd/2,

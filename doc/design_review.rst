@@ -104,13 +104,19 @@ a review of the changes to the plan that it led to. They continue the table abov
    * - 10
      - vbn settles slowly after power-up at ss_cold.
      - serious
-     - Not investigated yet.
-     - Not built: listed in ``signoff/pending``.
+     - Two causes were found in ``gate_bias`` alone after a 1 us ramp at ss_cold. vbp started at
+       vdd and was pulled down only by the 0.9 uA sink into its decoupling, and the steering tap
+       followed the slow vcm filter. vbn and vbp now have the push-pull drive of 17, and a
+       divider of 2 x 20 kohm precharges vcm until a delayed copy of the reference fires.
+     - The startup bench prints the settling of vbn, vbp and vcm after the 1 us ramp, and the
+       function bench its ready time (11).
    * - 11
      - The function bench at ss_cold reads a start-up transient.
      - serious
-     - Not fixed yet. The ready time is not printed.
-     - Not built: listed in ``signoff/pending``.
+     - The function bench ramps the supply in 1 us and prints the ready time: the bias nodes
+       within 1 mV of their final values, then 30 amplifications. It refuses a record that starts
+       before the amplifier is ready.
+     - The function bench at every corner (``ready_us``).
    * - 12
      - Gain steps of 9.2 to 4.9 dB, because the source nodes float and share charge with the
        smallest reservoirs.
@@ -150,8 +156,12 @@ a review of the changes to the plan that it led to. They continue the table abov
      - A rail-to-rail input common-mode step between two samples takes charge from vbn and vbp
        that the replicas need microseconds to replace.
      - fatal
-     - Not built yet: the push-pull drive of vbn and vbp.
-     - Listed in ``signoff/pending``.
+     - vbn and vbp are driven by a push-pull stage from unloaded replicas, 5 to 8 uA of quiescent
+       current per node. After a rail-to-rail step both are back within 1 mV after at most 6 idle
+       cycles, and no step of 10 mV or more settles within its own phi1e. The whole-circuit step
+       run between two amplified samples is not built yet.
+     - ``make bias-cm-step`` (``runs/bias_cm_step.sp``), recorded in *Gate bias*; the
+       whole-circuit run is listed in ``signoff/pending``.
    * - 18
      - The source nodes droop further with every idle cycle, so the first sample after an idle
        run would depend on its length.
@@ -170,8 +180,8 @@ a review of the changes to the plan that it led to. They continue the table abov
    * - 20
      - Ready time depends on the sample rate and the ramp.
      - minor
-     - Not built yet, as 11.
-     - Listed in ``signoff/pending``.
+     - As 11. The ready time is read with trk high and a 1 us ramp.
+     - The function bench (``ready_us``).
    * - 21
      - The first sample after a 30 mV step is 33% short at ss_cold, because the bench's SAR
        return gates leave the previous sample on its capacitors.
