@@ -12,13 +12,13 @@
 .param rip_amp=0 rip_f=1meg rip_start=1 vdd_start={vdd} t_ramp=1n
 .include $ROOT/benches/harness.spice
 
-* held input, each setting +10 mV for five cycles and -10 mV for five, from cycle 13
+* held input, each setting +15 mV for five cycles and -15 mV for five, from cycle 13
 * Each level changes 18 ns into the cycle before, so every sample of a level sees it whole.
-vheld vin_held 0 pwl(0 0 318n 0 318.1n 10m 443n 10m 443.1n -10m
-+ 568n -10m 568.1n 10m 693n 10m 693.1n -10m
-+ 818n -10m 818.1n 10m 943n 10m 943.1n -10m
-+ 1068n -10m 1068.1n 10m 1193n 10m 1193.1n -10m
-+ 1318n -10m 1318.1n 10m 1443n 10m 1443.1n -10m)
+vheld vin_held 0 pwl(0 0 318n 0 318.1n 15m 443n 15m 443.1n -15m
++ 568n -15m 568.1n 15m 693n 15m 693.1n -15m
++ 818n -15m 818.1n 15m 943n 15m 943.1n -15m
++ 1068n -15m 1068.1n 15m 1193n 15m 1193.1n -15m
++ 1318n -15m 1318.1n 15m 1443n 15m 1443.1n -15m)
 
 * thermometer code, changed 1 ns after the rise of phi1 in cycles 23, 33, 43 and 53
 vg1 g1_s 0 pwl(0 0 576n 0 576.1n {vdd})

@@ -12,10 +12,11 @@ READ_IN = 12.3e-9    # just before the fall of phi1, where the input is sampled
 READ_MID = 24.8e-9   # end of amplification
 START_OFFSET = (0.09, 0.11)   # the loop rows start the reservoir midpoint 100 mV from vdd/2
 
-# held input levels, +10 mV then -10 mV differential
+# held input levels, a high level then a low one
 HOLD_CYCLES = 5
 HOLD_READS = 2
-HELD_STEP = 20e-3         # differential input step from the high level to the low one
+GAIN_STEP = 30e-3         # differential input step from the high level to the low one
+PSRR_STEP = 20e-3
 HELD_TOLERANCE = 0.1
 PSRR_HOLD = 27            # first cycle of the high level in the psrr and psrr10 records
 GAIN_HOLD = 13            # first cycle of the high level of setting 0 in the gain record
@@ -135,23 +136,26 @@ def level_cycles(first):
     return high, high + HOLD_CYCLES
 
 
-def held_step(columns, first):
-    """Differential output step and input step from the high held level to the low one, each the
-    mean of the last samples of its level. The input is read where it is sampled and the output
-    in the hold window of the next cycle."""
-    high, low = level_cycles(first)
+def held_output(columns, cycles):
+    """Differential output of the samples taken in the given cycles, read in the hold window of
+    the next cycle."""
+    return differential(columns, np.asarray(cycles) + 1, READ_OUT, "v(sarp)", "v(sarn)")
 
-    def out(cycles):
-        return differential(columns, cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
+
+def held_step(columns, first, expected):
+    """Differential output step and input step from the high held level to the low one, each the
+    mean of the last samples of its level. The input is read where it is sampled and must step
+    by the expected amount."""
+    high, low = level_cycles(first)
 
     def inp(cycles):
         return differential(columns, cycles, READ_IN, "v(inp)", "v(inn)")
 
     step_in = np.mean(inp(high)) - np.mean(inp(low))
-    if not abs(step_in - HELD_STEP) <= HELD_TOLERANCE * HELD_STEP:
+    if not abs(step_in - expected) <= HELD_TOLERANCE * expected:
         raise MeasureError(f"held input step of {step_in * 1e3:.3g} mV from cycle {first}, "
-                           f"not {HELD_STEP * 1e3:.3g} mV")
-    out_high, out_low = out(high), out(low)
+                           f"not {expected * 1e3:.3g} mV")
+    out_high, out_low = held_output(columns, high), held_output(columns, low)
     step_out = np.mean(out_high) - np.mean(out_low)
     for cycles, values in ((high, out_high), (low, out_low)):
         if np.ptp(values) > 0.01 * abs(step_out):
@@ -160,14 +164,27 @@ def held_step(columns, first):
     return step_out, step_in
 
 
-def held_gain(columns, first):
+def held_gain(columns, first, expected):
     """Differential gain from held input levels; an inverted output fails, since godfia is
     non-inverting."""
-    step_out, step_in = held_step(columns, first)
+    step_out, step_in = held_step(columns, first, expected)
     ratio = step_out / step_in
     if ratio <= 0:
         raise MeasureError(f"output step is inverted (gain {ratio:.3g})")
     return ratio
+
+
+def step_memory(columns, first):
+    """Error of the first sample of the low level against the settled low level, in percent of
+    the settled output step. Whatever the amplifier and its load keep of the previous sample
+    shows here, since the sample before it is the last of the high level."""
+    high, low = level_cycles(first)
+    settled = np.mean(held_output(columns, low))
+    step_out = np.mean(held_output(columns, high)) - settled
+    if step_out == 0:
+        raise MeasureError(f"no output step from cycle {first}")
+    first_low = held_output(columns, [first + HOLD_CYCLES])[0]
+    return abs(first_low - settled) / abs(step_out) * 100
 
 
 def ripple_on_rail(columns, bin_index, record=RIPPLE_RECORD):
@@ -200,17 +217,22 @@ def ripple_gain(columns, bin_index, plus, minus=None, record=RIPPLE_RECORD):
 
 def bench_gain(columns):
     figures = {}
+    memory = []
     for setting in range(5):
-        gain = held_gain(columns, GAIN_HOLD + SETTING_CYCLES * setting)
+        first = GAIN_HOLD + SETTING_CYCLES * setting
+        gain = held_gain(columns, first, GAIN_STEP)
         figures[f"gain{setting}_db"] = 20 * np.log10(gain)
+        memory.append(step_memory(columns, first))
     steps = np.diff([figures[f"gain{s}_db"] for s in range(5)])
     figures["step_min_db"] = float(np.min(steps))
     figures["step_max_db"] = float(np.max(steps))
+    print("sampled: memory by setting " + ", ".join(f"{m:.3g}%" for m in memory), file=sys.stderr)
+    figures["memory_pct"] = float(np.max(memory))
     return figures
 
 
 def supply_rejection(columns, ripple_bin):
-    gain = held_gain(columns, PSRR_HOLD)
+    gain = held_gain(columns, PSRR_HOLD, PSRR_STEP)
     supply_gain = ripple_gain(columns, ripple_bin, "v(sarp)", "v(sarn)")
     return {
         "gain_db": 20 * np.log10(gain),

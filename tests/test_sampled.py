@@ -45,13 +45,13 @@ def windowed(values_by_cycle, start, stop, other):
     return vector
 
 
-def held_levels(firsts, cycles):
-    """Differential input by cycle: +10 mV for five cycles from each first cycle, then -10 mV for
-    five, zero elsewhere."""
+def held_levels(firsts, cycles, level=10e-3):
+    """Differential input by cycle: plus level for five cycles from each first cycle, then minus
+    level for five, zero elsewhere."""
     levels = np.zeros(cycles)
     for first in firsts:
-        levels[first:first + 5] = 10e-3
-        levels[first + 5:first + 10] = -10e-3
+        levels[first:first + 5] = level
+        levels[first + 5:first + 10] = -level
     return levels
 
 
@@ -181,18 +181,26 @@ def test_cmloop_refuses_a_small_start(tmp_path):
         sampled.bench_cmloop(loop_record(tmp_path, 0.03))
 
 
-# held-level gain: the bench holds the levels of setting s from cycle 13 + 10 s and runs 64 cycles
+# held-level gain: the bench holds +15 mV and -15 mV for each setting s from cycle 13 + 10 s and
+# runs 64 cycles
 GAIN_CYCLES = 64
 GAIN_FIRSTS = [13, 23, 33, 43, 53]
+GAIN_LEVEL = 15e-3
 
 
-def gain_record(folder, gains, offset=3e-3):
-    """The gain bench's record: setting s amplifies by gains[s] from its first cycle on."""
-    levels = held_levels(GAIN_FIRSTS, GAIN_CYCLES)
+def gain_record(folder, gains, offset=3e-3, memory=None):
+    """The gain bench's record: setting s amplifies by gains[s] from its first cycle on. With
+    memory, the first sample of the low level of setting s keeps the share memory[s] of the
+    output step, in place of the disturbance that the other cycles carry."""
+    levels = held_levels(GAIN_FIRSTS, GAIN_CYCLES, GAIN_LEVEL)
     gain_by_cycle = np.full(GAIN_CYCLES, gains[0])
     for setting, first in enumerate(GAIN_FIRSTS):
         gain_by_cycle[first:] = gains[setting]
     amplified = gain_by_cycle * levels + offset + unsettled(GAIN_FIRSTS, GAIN_CYCLES)
+    if memory is not None:
+        for setting, first in enumerate(GAIN_FIRSTS):
+            low = -gains[setting] * GAIN_LEVEL + offset
+            amplified[first + 5] = low + memory[setting] * 2 * gains[setting] * GAIN_LEVEL
     vectors = input_vectors(levels)
     vectors["v(sarp)"] = output_vector(amplified / 2)
     vectors["v(sarn)"] = output_vector(-amplified / 2)
@@ -222,6 +230,50 @@ def test_gain_bench_reads_only_the_settled_samples(tmp_path, monkeypatch, shift)
     assert abs(figures["gain4_db"] - 20 * np.log10(7.0)) > 0.1
 
 
+@pytest.mark.parametrize("memory, worst", [
+    ([0.001, 0.004, 0.002, 0.001, 0.0005], 0.4),
+    ([0.0005, 0.001, 0.002, 0.001, 0.004], 0.4),
+    ([0.001, -0.004, 0.002, 0.001, 0.0005], 0.4),
+    ([0.33, 0.2, 0.1, 0.05, 0.02], 33.0),
+])
+def test_gain_bench_memory_takes_the_worst_setting(tmp_path, memory, worst):
+    # the worst setting comes early in one set and last in the other; an overshoot counts too
+    gains = [0.3, 0.9, 2.0, 4.0, 7.0]
+    figures = sampled.bench_gain(gain_record(tmp_path, gains, memory=memory))
+    assert figures["memory_pct"] == pytest.approx(worst, abs=1e-6)
+    for setting in range(5):
+        assert figures[f"gain{setting}_db"] == pytest.approx(20 * np.log10(gains[setting]),
+                                                             abs=1e-6)
+
+
+def test_gain_bench_memory_is_zero_without_memory(tmp_path):
+    figures = sampled.bench_gain(gain_record(tmp_path, [0.3, 0.9, 2.0, 4.0, 7.0],
+                                             memory=[0.0] * 5))
+    assert figures["memory_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_gain_bench_memory_reads_the_first_sample_after_the_step(tmp_path, monkeypatch, shift):
+    # the same record read one cycle early or late gives another answer or none
+    columns = gain_record(tmp_path, [0.3, 0.9, 2.0, 4.0, 7.0], memory=[0.002] * 5)
+    monkeypatch.setattr(sampled, "GAIN_HOLD", sampled.GAIN_HOLD + shift)
+    try:
+        figures = sampled.bench_gain(columns)
+    except sampled.MeasureError:
+        return
+    assert abs(figures["memory_pct"] - 0.2) > 1
+
+
+def test_gain_fails_on_a_20_mv_step(tmp_path):
+    # the levels of the psrr benches are not the gain bench's
+    levels = held_levels(GAIN_FIRSTS, GAIN_CYCLES, 10e-3)
+    vectors = input_vectors(levels)
+    vectors["v(sarp)"] = output_vector(7 * levels / 2)
+    vectors["v(sarn)"] = output_vector(-7 * levels / 2)
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_gain(write_samples(tmp_path, vectors, GAIN_CYCLES))
+
+
 def test_gain_fails_on_an_inverted_output(tmp_path):
     with pytest.raises(sampled.MeasureError):
         sampled.bench_gain(gain_record(tmp_path, [-0.3, -0.9, -2.0, -4.0, -7.0]))
@@ -239,8 +291,8 @@ def test_gain_fails_without_the_input_step(tmp_path):
 
 
 def test_gain_fails_on_a_halved_input_step(tmp_path):
-    # inputs of 2.5 mV each side in place of 5 mV
-    levels = held_levels(GAIN_FIRSTS, GAIN_CYCLES) / 2
+    # inputs of 3.75 mV each side in place of 7.5 mV
+    levels = held_levels(GAIN_FIRSTS, GAIN_CYCLES, GAIN_LEVEL) / 2
     vectors = input_vectors(levels)
     vectors["v(sarp)"] = output_vector(7 * levels / 2)
     vectors["v(sarn)"] = output_vector(-7 * levels / 2)
