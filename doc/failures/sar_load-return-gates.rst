@@ -43,3 +43,7 @@ Fix
   sits lower than before (585 against 601 mV at tt in cycle 30, read on the SAR capacitors at the
   end of the return), the common-mode loop and the gate bias settle elsewhere, and gain4_db at tt
   falls from 18.19 to 17.41 dB.
+
+  Every figure read through the SAR network moves. The psrr bench at ss_cold (eight mismatch
+  samples, schematic) gave psrr_diff_db of 40.0 to 65.4 dB before (worst sample 3) and 42.2 to
+  57.9 dB after (worst sample 6), with gain_db falling from 18.0 to 20.1 dB to 15.4 to 17.2 dB.
