@@ -43,6 +43,8 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vcm) v(vdd) v(vdd_s) v(inp) v(inn)
+* gate common-mode step
+save v(xdut.phi1e) v(xdut.phi2) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb)
 tran 0.1n 1.6u
 * supply power, cycles 54 to 63 at maximum gain
 let p_ip = v(vdd)*(v(vdd_s)-v(vdd))/1
@@ -52,5 +54,7 @@ print power_uw
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(inp) v(inn)
+* gate common-mode step
+wrdata gates.txt v(vdd) v(xdut.phi1e) v(xdut.phi2) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb)
 .endc
 .end

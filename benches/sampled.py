@@ -328,6 +328,62 @@ def bench_cmloop(columns):
     }
 
 
+# gate common-mode step at the fall of phi1
+# The gates float from the fall of phi1e, so every charge that reaches them before phi2 rises
+# stays for the whole amplification. Edges are found per cycle, because phi2 can rise before
+# the instant at which phi1 falls at another corner.
+GATE_RECORDS = {"gain": "gates.txt"}
+GATE_CYCLES = np.arange(60, 63)      # maximum gain, seven cycles after the code change
+GATE_LEAD = 0.3e-9                   # before the fall of phi1e, ahead of the precharge edge
+PHASE_START = 0.1                    # phi2 has started to rise at a tenth of vdd
+
+
+def crossing(columns, name, cycle, level, rising):
+    """First time in the cycle at which a vector crosses level in the given direction."""
+    time = column(columns, "time")
+    window = (time >= cycle * PERIOD) & (time < (cycle + 1) * PERIOD)
+    if not np.any(window) or time[-1] < (cycle + 1) * PERIOD:
+        raise MeasureError(f"the record does not hold cycle {cycle}")
+    t = time[window]
+    y = column(columns, name)[window] - level
+    if rising:
+        found = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    else:
+        found = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    if len(found) == 0:
+        raise MeasureError(f"{name} does not {'rise' if rising else 'fall'} through "
+                           f"{level:.3g} V in cycle {cycle}")
+    i = found[0]
+    return t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def gate_steps(columns, cycles):
+    """Common-mode step of the nmos pair and of the pmos pair in each cycle, from just before
+    phi1e falls to the start of the rise of phi2."""
+    steps = {"nmos": [], "pmos": []}
+    for cycle in cycles:
+        supply = float(np.interp(cycle * PERIOD, column(columns, "time"), column(columns, "v(vdd)")))
+        released = crossing(columns, "v(xdut.phi1e)", cycle, supply / 2, False)
+        started = crossing(columns, "v(xdut.phi2)", cycle, PHASE_START * supply, True)
+        if started <= released:
+            raise MeasureError(f"phi2 rises before phi1e falls in cycle {cycle}")
+        for pair, gates in (("nmos", ("gna", "gnb")), ("pmos", ("gpa", "gpb"))):
+            level = [np.interp([released - GATE_LEAD, started], column(columns, "time"),
+                               column(columns, f"v(xdut.{gate})")) for gate in gates]
+            common = (level[0] + level[1]) / 2
+            steps[pair].append(common[1] - common[0])
+    return {pair: np.asarray(values) for pair, values in steps.items()}
+
+
+def bench_gate_step(columns):
+    steps = gate_steps(columns, GATE_CYCLES)
+    for pair, values in steps.items():
+        print(f"sampled: {pair} gates step " + ", ".join(f"{v * 1e3:+.2f}" for v in values)
+              + f" mV in cycles {GATE_CYCLES[0]} to {GATE_CYCLES[-1]}", file=sys.stderr)
+    worst = max(float(np.max(np.abs(values))) for values in steps.values())
+    return {"gate_step_mv": worst * 1e3}
+
+
 BENCHES = {
     "se_psrr": bench_se_psrr,
     "cmloop": bench_cmloop,
@@ -348,6 +404,10 @@ def main(argv=None):
     print(f"sampled: reading {path} for {args.bench}", file=sys.stderr)
     try:
         figures = BENCHES[args.bench](load(path))
+        if args.bench in GATE_RECORDS:
+            gates = os.path.join(args.dir, GATE_RECORDS[args.bench])
+            print(f"sampled: reading {gates} for the gate step", file=sys.stderr)
+            figures.update(bench_gate_step(load(gates)))
     except MeasureError as err:
         print(f"sampled: {err}", file=sys.stderr)
         return 1

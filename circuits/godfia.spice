@@ -39,6 +39,13 @@ xtrp inp xp phi1 phi1b vdd vss boot_switch w=5u
 xtrn inn xn phi1 phi1b vdd vss boot_switch w=5u
 xsh xp xn phi2 phi2b vdd vss boot_switch w=3u
 
+* track charge dummies, on while the track switches are off
+* The outer plates float in phi2, so the channel and overlap charge that the track switches leave
+* there reaches all four gates. Each dummy takes it back as phi1b rises. Its gate swings only to
+* vdd against the bootstrapped gate of the switch, so it is 1.5 times, not half, the switch width.
+xdtp xp phi1b xp vss sg13_lv_nmos w=7.5u l=0.13u ng=2 as=1.988p ad=1.988p ps=12.31u pd=12.31u
+xdtn xn phi1b xn vss sg13_lv_nmos w=7.5u l=0.13u ng=2 as=1.988p ad=1.988p ps=12.31u pd=12.31u
+
 * estimated wire loads between the blocks; the core's own come from its extraction
 xcwvctl vctl vss cparasitic c=5f
 xcwvbn vbn vss cparasitic c=20f

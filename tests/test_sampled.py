@@ -482,3 +482,91 @@ def test_track_with_an_inverted_sample_fails(tmp_path):
     columns["v(sarp)"], columns["v(sarn)"] = columns["v(sarn)"], columns["v(sarp)"]
     with pytest.raises(sampled.MeasureError):
         sampled.bench_track(columns)
+
+
+# gate common-mode step at the fall of phi1
+PHI1E_FALL = 12.8e-9
+PHI2_RISE = 13.6e-9
+
+
+def edge(at, rising, vdd=1.2, width=0.1e-9):
+    """A phase that crosses vdd/2 at the given instant of every cycle, with a linear edge."""
+    def vector(time):
+        phase = time % sampled.PERIOD
+        ramp = np.clip((phase - at) / width + 0.5, 0, 1)
+        return vdd * (ramp if rising else 1 - ramp) * (phase < 24e-9)
+    return vector
+
+
+def gate(level, step, late):
+    """A gate at level until phi1e falls, level plus step from then until 1 ns after phi2 rises,
+    and level plus late afterwards, so that reading at another instant gives another answer."""
+    def vector(time):
+        phase = time % sampled.PERIOD
+        value = np.full_like(time, level)
+        value = np.where((phase > PHI1E_FALL + 0.2e-9) & (phase < PHI2_RISE + 1e-9), level + step, value)
+        return np.where(phase >= PHI2_RISE + 1e-9, level + late, value)
+    return vector
+
+
+def gate_record(folder, nmos_step, pmos_step, differential=30e-3, cycles=64):
+    """Gates whose pairs step by the given common-mode amounts, with a differential step that
+    must cancel, and phases at fixed instants."""
+    vectors = {
+        "v(vdd)": lambda t: np.full_like(t, 1.2),
+        "v(xdut.phi1e)": edge(PHI1E_FALL, False),
+        # phi2 crosses a tenth of vdd 40 ps before its middle
+        "v(xdut.phi2)": edge(PHI2_RISE + 0.04e-9, True),
+        "v(xdut.gna)": gate(0.38, nmos_step + differential, 0.05),
+        "v(xdut.gnb)": gate(0.38, nmos_step - differential, 0.05),
+        "v(xdut.gpa)": gate(0.81, pmos_step - differential, -0.05),
+        "v(xdut.gpb)": gate(0.81, pmos_step + differential, -0.05),
+    }
+    return write_samples(folder, vectors, cycles)
+
+
+def test_gate_steps_are_signed_common_mode(tmp_path):
+    steps = sampled.gate_steps(gate_record(tmp_path, -20e-3, 12e-3), sampled.GATE_CYCLES)
+    assert steps["nmos"] == pytest.approx(np.full(3, -20e-3), abs=2e-4)
+    assert steps["pmos"] == pytest.approx(np.full(3, 12e-3), abs=2e-4)
+
+
+@pytest.mark.parametrize("nmos_step, pmos_step, worst", [
+    (-20e-3, -12e-3, 20.0),
+    (-12e-3, 25e-3, 25.0),
+])
+def test_gate_step_takes_the_worse_pair(tmp_path, nmos_step, pmos_step, worst):
+    figures = sampled.bench_gate_step(gate_record(tmp_path, nmos_step, pmos_step))
+    assert figures["gate_step_mv"] == pytest.approx(worst, abs=0.2)
+
+
+def test_gate_step_fails_without_phi2(tmp_path):
+    columns = gate_record(tmp_path, -20e-3, -12e-3)
+    del columns["v(xdut.phi2)"]
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_gate_step(columns)
+
+
+def test_gate_step_fails_when_phi2_never_rises(tmp_path):
+    columns = gate_record(tmp_path, -20e-3, -12e-3)
+    columns["v(xdut.phi2)"] = np.zeros_like(columns["time"])
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_gate_step(columns)
+
+
+def test_gate_step_fails_on_a_short_record(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_gate_step(gate_record(tmp_path, -20e-3, -12e-3, cycles=61))
+
+
+def test_gain_fails_without_the_gate_record(tmp_path, monkeypatch):
+    monkeypatch.setitem(sampled.BENCHES, "gain", lambda columns: {})
+    (tmp_path / "samples.txt").write_text("time v(a)\n0 1\n1e-9 1\n")
+    assert sampled.main(["gain", "--dir", str(tmp_path)]) == 1
+
+
+def test_gain_fails_on_a_garbled_gate_record(tmp_path, monkeypatch):
+    monkeypatch.setitem(sampled.BENCHES, "gain", lambda columns: {})
+    (tmp_path / "samples.txt").write_text("time v(a)\n0 1\n1e-9 1\n")
+    (tmp_path / "gates.txt").write_text("time v(xdut.gna)\n0 0.38\nnot a number\n")
+    assert sampled.main(["gain", "--dir", str(tmp_path)]) == 1
