@@ -1,12 +1,7 @@
-# fia_core layout: the two inverters, the four input capacitors and the CRES array of
-# circuits/fia_core.spice, drawn on IHP SG13G2 by Magic in batch:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fia_core.tcl
-# from the project root (make layout). It writes build/gds/fia_core.gds. Everything is painted
-# here; no device generator is used.
-# Units are um; every coordinate lies on the 5 nm grid.
+# FIA core layout
 
-# ---------------------------------------------------------------- capacitor sizes (um)
-# The schematic's values; each is drawn square (w = l) unless said otherwise.
+# capacitor sizes (um), as in the schematic
+# Each is drawn square unless said otherwise.
 set CIN   25.8                 ;# XCPA, XCNA, XCPB, XCNB (w = l = 25.8 um)
 set CIN_W 12.0                 ;# each input capacitor is drawn as two parallel halves CIN_W wide, of the same area
 set CB    8.98                 ;# XCB1, XCB2: the base halves
@@ -17,7 +12,7 @@ set SW    {{1 0.5} {2 1} {4 2} {8 4}}
 
 set OUT   build/gds/fia_core.gds         ;# relative to the project root, where make runs Magic
 
-# ---------------------------------------------------------------- helpers
+# helpers
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }      ;# the 5 nm grid
 proc snap2 {v} { return [expr {round($v * 100.0) / 100.0}] }     ;# 10 nm, so that halves stay on grid
 proc u {v} { return "[format %.3f [snap $v]]um" }
@@ -314,7 +309,7 @@ foreach c $right {
     set y [expr {$y - $p - 0.6}]
 }
 
-# ---------------------------------------------------------------- the switch cells
+# the switch cells
 # Each segment's cell: pmos (MSkT, MTkT, MIkP) over nmos (MTkB, MSkB, MIkN), gates facing each
 # other across the middle; ctop and cbot on Metal2 lines along the whole row, the segment's own
 # nets on short Metal2 segments, vdd and vss on the tap rows at the top and bottom.

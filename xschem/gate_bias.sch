@@ -377,7 +377,7 @@ C {lab_pin.sym} 6270 -30 0 1 {name=l374 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6230 0 0 0 {name=l375 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6270 0 0 1 {name=l376 sig_type=std_logic lab=vdd}
 T {Iref/12 into C7} 6190 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6250 250 0 0 {name=C7 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6250 250 0 0 {name=C7 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 6250 220 0 0 {name=l377 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 6250 280 0 0 {name=l378 sig_type=std_logic lab=vss}
 T {1.35 pF, precharge ends 1.5 us\n(ff_hot) to 4.9 us (ss_cold) after the ramp} 6190 295 0 0 0.2 0.2 {}

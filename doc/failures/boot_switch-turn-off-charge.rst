@@ -95,3 +95,9 @@ Earlier trials
   architecture, so it was not kept. A slower gate discharge of the track switch moved the step
   into amplification without shrinking it, because only 0.5 ns separates the fall of phi1 from
   the rise of phi2.
+
+  A copy that held the output reset until phi2 starts (reset on phi1 or the precharge pulse,
+  through a NOR gate) removed the output droop and took the step at tt from 51.5 to 21.4 mV for
+  the nmos gates and 16.6 mV for the pmos gates (gain bench, schematic core). The rest is the
+  gate reset's own kick at the fall of phi1e. It changes the reset timing of the architecture and
+  still misses 10 mV, so it was not kept, and the ``gate_step`` row stays in ``signoff/pending``.
