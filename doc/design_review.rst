@@ -94,13 +94,14 @@ a review of the changes to the plan that it led to. They continue the table abov
      - All four gates step 52 to 75 mV down when phi1 falls, and the outputs 45 to 68 mV below
        vcm, so the loop is railed.
      - fatal
-     - Partly fixed. ``boot_switch`` recharges its capacitor only after a delayed enb, which
-       takes the gate step at tt from -79 to -70 mV (nmos gates, cycle 10 from the operating
-       point), and the balanced S2 pair of finding 22 takes it to about -45 mV. A few millivolts
-       needs the channel charge of the last switches dealt with, see *Gates step down when phi1
-       falls*.
-     - Inner-node reading of a copy of the function bench, recorded in that note. The project's
-       row for the gate step is not built yet and is listed in ``signoff/pending``.
+     - Partly fixed. ``boot_switch`` recharges its capacitor only after a delayed enb, the S2
+       pair is balanced, and a 7.5 um dummy on each input plate takes back the track switch's
+       charge, which leaves about 1 to 3 mV from the switches. The step read at the start of
+       phi2 is still 36 to 52 mV, because the outputs droop under the precharge once their reset
+       opens and pull the floating gates with them. A copy that held the output reset until phi2
+       gave 21 mV at tt and was not kept. See *Gates step down when phi1 falls*.
+     - The gain bench prints ``gate_step_mv`` (row ``gate_step``, at most 10 mV), listed in
+       ``signoff/pending``.
    * - 10
      - vbn settles slowly after power-up at ss_cold.
      - serious
@@ -186,8 +187,12 @@ a review of the changes to the plan that it led to. They continue the table abov
      - The first sample after a 30 mV step is 33% short at ss_cold, because the bench's SAR
        return gates leave the previous sample on its capacitors.
      - serious
-     - Not fixed yet.
-     - Listed in ``signoff/pending``.
+     - Every switch of the bench's SAR network is a ``boot_switch``, which returns the capacitors
+       to within 0.001% at ss_cold. The worst psrr sample at ss_cold rose from 40.0 to 42.3 dB
+       on the circuit before the track request. The gain bench now holds a 30 mV step and prints
+       the memory of the previous sample, which is still 1.2 to 1.9% (see *SAR network keeps
+       the previous sample at ss_cold*).
+     - The gain bench (row ``sample_memory``, at most 0.5%), listed in ``signoff/pending``.
    * - 22
      - Found in this project. The loop sensed the output common mode at the end of
        amplification, which sat 41 to 58 mV below vcm from switch charge, while 200 mV of vctl
