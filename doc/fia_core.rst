@@ -147,21 +147,21 @@ Layout
 ------
 
 ``layout/fia_core.tcl`` draws the cell in Magic (``make layout``, which writes
-``build/gds/fia_core.gds``; the GDS is never committed). Every device is painted by the script;
-no generator or router is used. The capacitor sizes are named values at the top of the script.
-``doc/fia_core_layout.png`` is a generated file: ``make layout-png`` renders it from the GDS with
-KLayout (``scripts/layout_png.py``); do not edit it by hand.
+``build/gds/fia_core.gds``, which is never committed). Every device is painted by the script,
+with no generator or router. The capacitor sizes are named values at the top of the script.
+``doc/fia_core_layout.png`` is generated. ``make layout-png`` renders it from the GDS with
+KLayout (``scripts/layout_png.py``).
 
 .. image:: fia_core_layout.png
 
-Floorplan. The cell is 110.8 um by 80.4 um (8,908 um²). On the left, the pmos row of the two
+The cell is 111 um by 80 um (8,926 um²). On the left, the pmos row of the two
 inverters lies over the nmos row, with the rows' gate buses on their outer sides and outp and
 outn on Metal2 between the rows. The input capacitors lie in a row above (CPA, CPB) and a row
 below (CNA, CNB), each next to the gates that it drives. On the right, the CRES array: two
 columns of capacitor halves with a strip of Metal4 tracks between them, and a row with the
 segments' switches, tie-offs and enable inverters underneath.
 
-Matching.
+The matching is arranged as follows.
 
 - Inverters: each row has 68 fingers at a 0.68 um pitch: two dummies at each end, shorted to
   the row's source (srct, srcb) so that LVS drops them, then 32 units of two fingers around a
@@ -187,8 +187,8 @@ on the extracted netlist):
 
 - DRC: no violation. LVS: 42 devices and 18 ports match (parallel fingers and halves merged,
   dummies dropped).
-- Wiring capacitance: 353 fF in all. Each gate node carries 26 to 31 fF, of which about 9 fF
-  couples gpa to gpb (and gna to gnb) through the adjacent gate buses; outp and outn carry 21 and
+- Wiring capacitance: 354 fF in all. Each gate node carries 26 to 31 fF, of which about 9 fF
+  couples gpa to gpb (and gna to gnb) through the adjacent gate buses. outp and outn carry 21 and
   22 fF.
 - core_gain_max (at least 19 dB), extracted layout against the schematic's figures:
 
@@ -202,11 +202,11 @@ on the extracted netlist):
      - 20.54
      - 20.7
    * - ss_cold
-     - 21.25
+     - 21.21
      - 21.7
    * - ff_hot
      - 19.38
      - 20.0
 
 The planted fault ``tests/faults/cres_left_via4.patch`` leaves out the Via4 under the left
-column's bottom-plate tabs; the run's ``faults`` group shows LVS catching it.
+column's bottom-plate tabs, and the run's ``faults`` group shows LVS catching it.
