@@ -13,10 +13,12 @@ cbn vbn 0 20p
 cbp vbp vdd 20p
 vcm vcm 0 {vdd/2}
 
-* phases: phi1e 0.2 to 10.7 ns, phi1 0.2 to 11.7 ns, phi2 12.5 to 24.2 ns
-vp1 p1 0 pulse(0 1 0.2n {tr} {tr} 11.5n 25n)
-vp1e p1e 0 pulse(0 1 0.2n {tr} {tr} 10.5n 25n)
+* phases: phi1e to 10.7 ns, phi1 to 11.7 ns, source precharge 10.5 to 12.4 ns, phi2 12.5 to
+* 24.2 ns; phi1 high at the operating point
+vp1 p1 0 pulse(1 0 11.7n {tr} {tr} 13.3n 25n)
+vp1e p1e 0 pulse(1 0 10.7n {tr} {tr} 14.3n 25n)
 vp2 p2 0 pulse(0 1 12.5n {tr} {tr} 11.7n 25n)
+vpre pre 0 pulse(0 1 10.5n {tr} {tr} 1.8n 25n)
 
 * input, +10 mV differential in cycles 0 and 1, -10 mV in cycles 2 and 3
 vind ind 0 pwl(0 10m 49n 10m 49.1n -10m)
@@ -29,6 +31,8 @@ s1t ctop vdd p1 0 swm
 s1b cbot 0 p1 0 swm
 s2t ctop srct p2 0 swm
 s2b cbot srcb p2 0 swm
+spt srct vdd pre 0 swm
+spb srcb 0 pre 0 swm
 srp outp vcm p1 0 swm
 srn outn vcm p1 0 swm
 sgpa gpa vbp p1e 0 swm

@@ -199,14 +199,17 @@ on the extracted netlist):
      - Extracted layout (dB)
      - Schematic (dB)
    * - tt
-     - 20.54
-     - 20.7
+     - 20.37
+     - 20.80
    * - ss_cold
-     - 21.21
-     - 21.7
+     - 21.33
+     - 21.75
    * - ff_hot
-     - 19.38
-     - 20.0
+     - 19.60
+     - 20.04
+
+The ``core`` bench starts in the reset phase and holds the source nodes at the rails from
+10.5 to 12.4 ns of each cycle, as the precharge of the whole circuit does.
 
 The planted fault ``tests/faults/cres_left_via4.patch`` leaves out the Via4 under the left
 column's bottom-plate tabs, and the run's ``faults`` group shows LVS catching it.
