@@ -92,3 +92,13 @@ reservoir against vdd/2, both at the end of amplification. Every figure comes fr
 Over 200 mV of vctl the midpoint moves by 42 to 54 mV and the output common mode by 14 to 19 mV.
 On the first circuit the same run gave 10 to 18 mV and 3 to 4 mV, with the output common mode 41
 to 58 mV below vcm. Each run takes about 100 s of CPU time.
+
+The table was recorded before the source-node precharge, the push-pull bias drive and the new
+detector. With the precharge and the new detector, but the earlier bias drive, copies of the same
+deck gave the following (schematic, outside sign-off). At tt the midpoint moved from -80 to -8 mV
+as vctl went from 0.2 to 0.4 V, and the output common mode from +52 to -4 mV, so the authority
+is about 1.7 times larger. Held at the bottom of the range (vctl 0 to 0.15 V), the midpoint
+reached -148 mV at tt and -126 mV at ff_hot, but only -88 mV at ss_cold, where vbn stops
+falling at 0.365 V. The loop can therefore start the midpoint 100 mV from vdd/2 at tt and
+ff_hot but not at ss_cold, and the cmloop bench, which starts from vctl at 0 V with no hold
+phase, still reads a first-cycle midpoint of only -51 mV at tt.

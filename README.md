@@ -10,20 +10,20 @@ a thermometer-coded array whose segments are sized for near-equal steps in dB.
 ## Block diagram
 
 ```
-            clk                                g1..g4
-             |                                   |
-        +----v-----+  phi1 phi1e phi2   +--------v---------------------------+
-        | phase_gen|------------------->|  fia_core                          |
-        +----------+  smp smpb phi1     |   CRES base + 4 anti-parallel      |
+            clk   trk                          g1..g4
+             |     |                             |
+        +----v-----v+ phi1 phi1e phi2   +--------v---------------------------+
+        | phase_gen |------------------>|  fia_core (drawn)                  |
+        +-----------+ smp pre           |   CRES base + 4 anti-parallel      |
                                         |   segments, two inverters with     |
  inp --[boot_switch, track]--> xp ----->|   split gates, 4 x 1 pF Cin        |---+--> outp
  inn --[boot_switch, track]--> xn ----->|                                    |---|--> outn
          [boot_switch, short xp-xn]     +--^--------^----------^-------------+   |
                                            |        |          |                 |
               S1 (tg_switch, phi1): CRES to vdd/vss |          |                 |
-              S2 (tg_switch, phi2): CRES to sources |   gate reset (boot_switch, phi1e)
-                                                    |          |                 |
-        +-----------+  vbn vbp                      |          |   +-------------v--+
+              S2 (tg_switch, phi2): CRES to sources, precharged to the rails     |
+                                                    |   gate reset (boot_switch, phi1e)
+        +-----------+  vbn vbp (push-pull)          |          |   +-------------v--+
         | gate_bias |-------------------------------+----------+   |  cm_detector   |
         |  ref, replicas, steering, vcm divider     |<--- vctl ----|  sense, hold,  |
         +-----------+------> vcm (output reset, SAR mid-scale)     |  integrator    |
@@ -105,6 +105,7 @@ While designing, run one bench at one corner with
 | clk | input | 40 MHz, 50% duty, CMOS levels; high is amplification (phi2) |
 | inp, inn | input | differential input, sampled at the fall of phi1 |
 | g1, g2, g3, g4 | input | thermometer gain code, g1 first; change only after phi1 has risen |
+| trk | input | registered track request; high amplifies in that cycle, low gives a reset phase only |
 | outp, outn | output | amplified sample, valid from the fall of phi2 to the rise of phi1 |
 | smp, smpb | output | SAR track phase, a copy of phi2, and its complement |
 | phi1 | output | reset phase, for the gain-control register's clock |
@@ -116,11 +117,12 @@ While designing, run one bench at one corner with
 |---|---|
 | `xschem/` | the leaf schematics, one block each |
 | `circuits/` | netlists written from the schematics by `make netlists`, and the hand-written top level `godfia.spice` |
+| `layout/` | the Magic script that draws `fia_core` |
 | `benches/` | the sign-off benches, the SAR network, the peer and the sampled-output measurement |
 | `runs/` | design runs outside sign-off, started by make targets and recorded in `doc/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | block pages, the design review, run records and design-failure notes |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, their cases, and the planted faults |
 
 ## Design runs
 
@@ -131,8 +133,12 @@ While designing, run one bench at one corner with
 | `make phase-timing` | the phase generator's timing table | `doc/phase_gen.rst` |
 | `make authority` | midpoint and output common mode with the loop filter held at five voltages | `doc/cm_loop.rst` |
 | `make cres-sweep` | gain of the whole circuit against reservoir size | `doc/fia_core.rst` |
+| `make bias-cm-step` | recovery of vbn and vbp after input common-mode steps | `doc/gate_bias.rst` |
+| `make crossings` | each block's shortest bench at the crossings of the corners | `doc/crossings.rst` |
+| `make layout`, `make layout-png` | the drawn core and its picture | `doc/fia_core.rst` |
 
 ## Tools
 
-ngspice 45 with the kit's PSP models, xschem 3.4 with the kit's symbols, Python 3 with numpy and
-scipy, pytest for the tests, and `signoff` for the sign-off. The kit is `$PDK_ROOT/ihp-sg13g2`.
+ngspice 45 with the kit's PSP models, xschem 3.4 with the kit's symbols, Magic with the kit's
+technology file for the layout, KLayout for its picture, Python 3 with numpy and scipy, pytest for
+the tests, and `signoff` for the sign-off. The kit is `$PDK_ROOT/ihp-sg13g2`.
