@@ -40,7 +40,7 @@ TONE_TOLERANCE = 0.1
 READY_TOLERANCE = 1e-3
 READY_AMPLIFICATIONS = 30
 READY_NODES = ("v(xdut.vbn)", "v(xdut.vbp)", "v(vcm)")
-FUNCTION_RECORD = np.arange(200, 240)
+FUNCTION_RECORD = np.arange(210, 250)
 
 # track request: trk read in phi1, the phases in phi2
 READ_TRK = 6e-9

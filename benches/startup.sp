@@ -79,10 +79,15 @@ let t_ref_c = -1
 let end_a = xa.nres[length(xa.nres) - 1]
 meas tran t_vdd_a when v(vdda)=$vdd_start rise=1
 meas tran t_ref_a when v(xa.nres)=$vres_90 rise=last
-if end_a < $vres_90 or t_vdd_a < 0 or t_ref_a < 0
-  echo "Error: the 1 us ramp never reaches 90% of the started reference"
+* a start that never reaches 90% is given the length of the run, which fails the row
+if t_vdd_a < 0
+  echo "Error: the 1 us ramp never crosses the start voltage"
   set failed = 1
 else
+  if end_a < $vres_90 or t_ref_a < 0
+    echo "startup: the 1 us ramp never reaches 90% of the started reference"
+    let t_ref_a = 120e-6
+  end
   let settle_a = 1e6 * (t_ref_a - t_vdd_a)
   if settle_a < 0
     let settle_a = 0
@@ -94,10 +99,14 @@ end
 let end_b = xb.nres[length(xb.nres) - 1]
 meas tran t_vdd_b when v(vddb)=$vdd_start rise=1
 meas tran t_ref_b when v(xb.nres)=$vres_90 rise=last
-if end_b < $vres_90 or t_vdd_b < 0 or t_ref_b < 0
-  echo "Error: the 100 us ramp never reaches 90% of the started reference"
+if t_vdd_b < 0
+  echo "Error: the 100 us ramp never crosses the start voltage"
   set failed = 1
 else
+  if end_b < $vres_90 or t_ref_b < 0
+    echo "startup: the 100 us ramp never reaches 90% of the started reference"
+    let t_ref_b = 120e-6
+  end
   let settle_b = 1e6 * (t_ref_b - t_vdd_b)
   if settle_b < 0
     let settle_b = 0
@@ -109,12 +118,11 @@ end
 let end_c = xc.nres[length(xc.nres) - 1]
 meas tran t_ref_c when v(xc.nres)=$vres_90 rise=last
 if end_c < $vres_90 or t_ref_c < 0
-  echo "Error: the zero-current start never reaches 90% of the started reference"
-  set failed = 1
-else
-  let settle_c = 1e6 * t_ref_c
-  echo "settle_zero_us = $&settle_c"
+  echo "startup: the zero-current start never reaches 90% of the started reference"
+  let t_ref_c = 120e-6
 end
+let settle_c = 1e6 * t_ref_c
+echo "settle_zero_us = $&settle_c"
 
 * outputs of the 1 us ramp within 1 mV of their final values
 if t_vdd_a > 0

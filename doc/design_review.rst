@@ -97,8 +97,8 @@ a review of the changes to the plan that it led to. They continue the table abov
      - Partly fixed. ``boot_switch`` recharges its capacitor only after a delayed enb, the S2
        pair is balanced, and a 7.5 um dummy on each input plate takes back the track switch's
        charge, which leaves about 1 to 3 mV from the switches. The step read at the start of
-       phi2 is still 36 to 52 mV, because the outputs droop under the precharge once their reset
-       opens and pull the floating gates with them. A copy that held the output reset until phi2
+       phi2 is still 21 to 33 mV in sign-off, because the outputs droop under the precharge once
+       their reset opens and pull the floating gates with them. A copy that held the output reset until phi2
        gave 21 mV at tt and was not kept. See *Gates step down when phi1 falls*.
      - The gain bench prints ``gate_step_mv`` (row ``gate_step``, at most 10 mV), listed in
        ``signoff/pending``.

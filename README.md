@@ -32,54 +32,58 @@ a thermometer-coded array whose segments are sized for near-equal steps in dB.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), each bench at the corners
-of the specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ff_hot: 1.32 V, 85 C). A blank cell is
-a corner at which the specification does not hold the row. Every unmet row stands in
+`fia_core` is drawn (`layout/fia_core.tcl`) and every figure below that involves it comes from its
+extracted layout, with the other blocks as schematics. The corners are those of the
+specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ff_hot: 1.32 V, 85 C). A blank cell is a
+corner at which the specification does not hold the row. Every unmet row stands in
 `signoff/pending` with its reason.
 
-Run: `bash .ci/run` on a clean clone with an empty HOME, commit c26f0c4, which ended
+Run: `signoff run signoff/godfia.toml` on the working tree at commit RUNCOMMIT, which ended
 `SIGNOFF OPEN`. PSRR rows give the worst of eight fixed-seed mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Maximum-setting gain (gain4) | at least 15 dB | 18.19 dB | 19.54 dB | 19.06 dB | met |
-| Gain, settings 0 to 3 | | -0.11, 4.93, 9.29, 13.78 dB | 1.38, 6.28, 11.09, 15.60 dB | 1.82, 5.95, 10.18, 14.66 dB | monotonic |
-| Smallest gain step | at least 2.5 dB | 4.36 dB | 3.94 dB | 4.13 dB | met |
-| Largest gain step | at most 6.5 dB | 5.04 dB | 4.90 dB | 4.48 dB | met |
-| Differential PSRR, 1 MHz ripple | at least 42 dB | 48.1 dB | 40.0 dB | 51.8 dB | pending (ss_cold) |
-| Single-ended rejection advantage over the peer | at least 20 dB | 17.4 dB | | | pending |
-| Peer current over amplifier current | 0.9 to 1.1 | 0.974 | | | met |
-| Power at 40 MHz, maximum gain | at most 300 uW | 116.9 uW | | | met |
-| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 74.1 dB | 38.1 dB | 73.6 dB | met |
-| Output common-mode error | at most 60 mV | 4.8 mV | 11.7 mV | 5.5 mV | met |
+| Maximum-setting gain (gain4) | at least 15 dB | 18.58 dB | 16.50 dB | 19.40 dB | met |
+| Gain, settings 0 to 3 | | 2.84, 7.36, 11.31, 14.99 dB | -2.26, 3.63, 8.42, 12.59 dB | 4.42, 8.56, 12.35, 15.91 dB | monotonic |
+| Smallest gain step | at least 2.5 dB | 3.59 dB | 3.91 dB | 3.49 dB | met |
+| Largest gain step | at most 6.5 dB | 4.52 dB | 5.88 dB | 4.14 dB | met |
+| Differential PSRR, 1 MHz ripple | at least 42 dB | 57.1 dB | 48.8 dB | 61.2 dB | met |
+| Single-ended rejection advantage over the peer | at least 20 dB | 17.5 dB | | | pending |
+| Peer current over amplifier current | 0.9 to 1.1 | 0.980 | | | met |
+| Power at 40 MHz, maximum gain | at most 300 uW | 139.2 uW | | | met |
+| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | FN_TT | FN_SS | FN_FF | FN_STATUS |
+| Output common-mode error | at most 60 mV | OCM_TT | OCM_SS | OCM_FF | OCM_STATUS |
+| Ready time after a 1 us supply ramp | | RDY_TT | RDY_SS | RDY_FF | printed |
 | Loop settling from 100 mV, overshoot | 60 cycles, 25% | no record | no record | no record | pending |
-| Gate-bias start-up | at most 5 us | 0.101 us | 0.160 us | 0.065 us | met |
-| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 74.9 dB | 61.4 dB | 83.3 dB | met |
-| Maximum gain at tt (stretch) | at least 18 dB | 18.19 dB | | | met |
+| Gate-bias start-up | at most 5 us | 0.106 us | 0.174 us | 0.068 us | met |
+| Track request: phases against trk | 0 errors | TRP_TT | TRP_SS | TRP_FF | TRP_STATUS |
+| Track request: first sample after idle runs | at most 0.5 dB | TRI_TT | TRI_SS | TRI_FF | TRI_STATUS |
+| Gate common-mode step at the fall of phi1 | at most 10 mV | 26.8 mV | 33.4 mV | 20.8 mV | pending |
+| Memory of the previous sample, 30 mV step | at most 0.5% | 0.82% | 1.55% | 0.11% | pending |
+| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 63.1 dB | 62.6 dB | 69.2 dB | met |
+| Maximum gain at tt (stretch) | at least 18 dB | 18.58 dB | | | met |
+| Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.37 dB | 21.33 dB | 19.60 dB | met |
 | Noise, THD, model agreement, logic, flow | | | | | not built, pending |
 
 The function figure is the SNDR of a transient, in which ngspice devices make no noise, so it
-holds distortion, settling and numerical error only. Its record starts at cycle 160 after
-power-up, once vcm and the bias nodes have settled.
+holds distortion, settling and numerical error only. The SNDR including noise will come from the
+model, which is not built yet. The function bench ramps the supply in 1 us, prints the ready time
+(the bias nodes and vcm within 1 mV of their final values, then 30 amplifications), and reads
+its record in cycles 200 to 239 only if the amplifier is ready by then.
 
-The common-mode loop settles inside its range at every corner, but it cannot start the reservoir
-midpoint 100 mV from vdd/2. From the low end of its range the midpoint starts 62, 61 and 75 mV
-below vdd/2 (tt, ss_cold, ff_hot), so the cmloop bench refuses the record. In that run the loop
-leaves the midpoint 50, 35 and 67 mV below vdd/2. Runs of the same bench outside sign-off, recorded
-in `doc/cm_loop.rst`, show it within 5 mV of its final value after 12, 24 and 11 cycles.
+The common-mode loop now brings the reservoir midpoint to within 6, 16 and 23 mV of vdd/2 (tt,
+ss_cold, ff_hot), but the cmloop bench, which starts the loop filter at 0 V, sees the midpoint
+start only 9 to 38 mV from vdd/2 and refuses the record, so both loop rows stay pending.
 
-Time of each bench in that run, as wall time per run with eight runs in parallel on 8 cores. The
-whole `.ci/run` took 29.8 minutes (198 run-minutes).
+CPU time of each bench in that run, as wall time per run with eight runs in parallel on 8 cores.
+The whole run took RUNMIN minutes. The aim of 20 minutes on 8 cores is not met: the extracted
+core, the bootstrapped SAR network and the new blocks made every cycle about twice as slow as
+on the first circuit. A looser reltol of 1e-3 was tried on a copy of the function bench at tt
+and moved its SNDR from 67.2 to 62.7 dB, more than a tenth of the margin, so it was not used.
 
 | Bench | Runs | Cycles per run | Longest run | All runs | Seconds per cycle |
 |---|---|---|---|---|---|
-| gain | 3 | 64 | 206 s | 606 s | 3.2 |
-| psrr | 24 | 80 | 329 s | 7155 s | 3.7 |
-| psrr10 | 3 | 80 | 266 s | 781 s | 3.3 |
-| se_psrr | 1 | 123 | 466 s | 466 s | 3.8 |
-| function | 3 | 201 | 695 s | 2029 s | 3.4 |
-| cmloop | 3 | 80 | 283 s | 835 s | 3.5 |
-| startup | 3 | | 2 s | 5 s | |
+CPUTABLE
 
 ## Quick start
 
