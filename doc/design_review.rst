@@ -249,3 +249,42 @@ more, by a reviewer who had only the requirements and the changed plan, before i
      - serious
      - The gains were read again with the fixed detector, at every corner.
      - Gain bench at every corner.
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second review of the plan worked four cases by hand. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Run or test that covers it
+   * - 27
+     - A SAR that converts for ten cycles leaves the outputs unloaded, so gain and loop gain grow
+       about 7.7 times and the loop can diverge.
+     - fatal
+     - The track request of 15 and 16.
+     - The track bench at every corner.
+   * - 28
+     - The function bench's SNDR holds no noise, while the noise budget alone allows only 35 dB
+       against the 40 dB row.
+     - serious
+     - The README states that the function figure is a transient without device noise. The SNDR
+       with noise will come from the model, which adds the noise estimate.
+     - Not built: the noise bench and the model are listed in ``signoff/pending``.
+   * - 29
+     - Memory of the previous sample is invisible when every bench holds its input for several
+       cycles.
+     - serious
+     - The gain bench holds a 30 mV step and prints the memory of the previous sample (21).
+     - Row ``sample_memory``, listed in ``signoff/pending`` at 0.82, 1.55 and 0.11%.
+   * - 30
+     - A change of input common mode knocks out the gate bias for tens of samples.
+     - fatal
+     - The push-pull drive of 17.
+     - ``make bias-cm-step``. The whole-circuit step run is listed in ``signoff/pending``.
