@@ -17,11 +17,12 @@ Devices
      - Size
      - Reason
    * - MPA, MPB
-     - 32 fingers of 2 um / 0.3 um
-     - 32 pmos replica units, so the start current is 32 times the replica current
+     - 8 fingers of 8 um / 0.3 um
+     - 32 times the width of the 2 um pmos replica, so the start current is 32 times the replica
+       current
    * - MNA, MNB
-     - 32 fingers of 1 um / 0.3 um
-     - 32 nmos replica units
+     - 8 fingers of 4 um / 0.3 um
+     - 32 times the width of the 1 um nmos replica
    * - CPA, CNA, CPB, CNB
      - 25.8 um square, 1.0 pF
      - gate-node kT/C and about 0.9 coupling against the gate load
@@ -154,7 +155,7 @@ KLayout (``scripts/layout_png.py``).
 
 .. image:: fia_core_layout.png
 
-The cell is 111 um by 80 um (8,926 um²). On the left, the pmos row of the two
+The cell is 111 um by 83 um (9,170 um²). On the left, the pmos row of the two
 inverters lies over the nmos row, with the rows' gate buses on their outer sides and outp and
 outn on Metal2 between the rows. The input capacitors lie in a row above (CPA, CPB) and a row
 below (CNA, CNB), each next to the gates that it drives. On the right, the CRES array: two
@@ -163,18 +164,22 @@ segments' switches, tie-offs and enable inverters underneath.
 
 The matching is arranged as follows.
 
-- Inverters: each row has 68 fingers at a 0.68 um pitch: two dummies at each end, shorted to
-  the row's source (srct, srcb) so that LVS drops them, then 32 units of two fingers around a
-  shared drain, in the order A B B A repeated eight times, so that MPA and MPB (and MNA and MNB)
-  share one centroid. The two rows use the same order, and each drain is one Metal1 strap through
-  both rows.
-- Input capacitors: each 1 pF capacitor is two parallel halves of 12 um by 27.74 um, the same
-  area as the schematic's 25.8 um square. Each row holds A halves at its ends and B halves in the
-  middle (CPA CPB CPB CPA above, CNA CNB CNB CNA below), so CPA and CPB share a centroid, as do CNA
-  and CNB, and the two rows mirror each other. Each top plate (the gate) drops straight beside
-  its row to its gate bus. The xp bottom plates (the ends) are joined by a Metal5 loop down the
-  sides and along the bottom, the xn ones (the middle) by two Metal5 strips across the inverters,
-  so xp carries more Metal5 than xn (40.5 fF of wiring against 36.5 fF).
+- Inverters: each row has 20 fingers at a 0.68 um pitch, 8 um wide in the pmos row and 4 um in
+  the nmos row: two dummies at each end, shorted to the row's source (srct, srcb) so that LVS
+  drops them, then 8 units of two fingers around a shared drain, in the order A B B A A B B A, so
+  that MPA and MPB (and MNA and MNB) share one centroid. The two rows use the same order, and each
+  drain is one Metal1 strap through both rows. Magic extracts each finger as a device, 40 in
+  the two rows, so the wide fingers keep the extracted netlist small for the whole-circuit
+  benches.
+- Input capacitors: each 1 pF capacitor is two parallel halves of 12 um by 27.74 um, the same area
+  as the schematic's 25.8 um square. Each row holds A halves at its ends and B halves in the
+  middle (CPA CPB CPB CPA above, CNA CNB CNB CNA below), so CPA and CPB share a centroid, as do
+  CNA and CNB, and the two rows mirror each other. Each top plate (the gate) drops straight beside
+  its row to its gate bus; the rows are narrower than the capacitors, so the A gate buses run on
+  Metal1 past the row ends to the drops under CPA and CNA. The xp bottom plates (the ends) are
+  joined by a Metal5 loop down the sides and along the bottom, the xn ones (the middle) by two
+  Metal5 strips across the inverters, so xp carries more Metal5 than xn (41.5 fF of wiring against
+  37.3 fF).
 - CRES: every segment is its two anti-parallel halves. The left column holds, from the top, S4A
   S3A S2A S1A B1 and the right one B2 S1B S2B S3B S4B, point-symmetric about the array's centre,
   so the two halves of each segment, and therefore every gain setting, are centred on it. Each
@@ -187,9 +192,10 @@ on the extracted netlist):
 
 - DRC: no violation. LVS: 42 devices and 18 ports match (parallel fingers and halves merged,
   dummies dropped).
-- Wiring capacitance: 354 fF in all. Each gate node carries 26 to 31 fF, of which about 9 fF
-  couples gpa to gpb (and gna to gnb) through the adjacent gate buses. outp and outn carry 21 and
-  22 fF.
+- Wiring capacitance: 316 fF in all. Each gate node carries 15 to 23 fF, of which about 4.6 fF
+  couples gpa to gpb (and gna to gnb) through the adjacent gate buses. The A nodes carry about
+  6 fF more than the B nodes: their buses lie next to the tap rows and run on to the drops. outp
+  and outn carry 12 fF each.
 - core_gain_max (at least 19 dB), extracted layout against the schematic's figures:
 
 .. list-table::
@@ -199,14 +205,14 @@ on the extracted netlist):
      - Extracted layout (dB)
      - Schematic (dB)
    * - tt
-     - 20.37
      - 20.80
+     - 20.90
    * - ss_cold
-     - 21.33
-     - 21.75
+     - 21.90
+     - 22.01
    * - ff_hot
-     - 19.60
-     - 20.04
+     - 19.92
+     - 20.02
 
 The ``core`` bench starts in the reset phase and holds the source nodes at the rails from
 10.5 to 12.4 ns of each cycle, as the precharge of the whole circuit does.

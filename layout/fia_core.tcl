@@ -81,73 +81,86 @@ load fia_core
 tech unlock *
 
 # ================================================================ the inverters
-# One pmos row (MPA, MPB) over one nmos row (MNA, MNB), 68 fingers each at a pitch of 0.68 um:
-# two shorted dummies at each end, then 32 units of two fingers around a shared drain, in the
-# order A B B A repeated eight times, so that A and B have one centroid. The sources (srct, srcb)
-# run on Metal2 over the rows, the drains on Metal1 straps through both rows to outp and outn on
-# Metal2 between them. The A gates join on the outer poly bar row, the B gates on the inner one.
+# One pmos row (MPA, MPB) over one nmos row (MNA, MNB), 20 fingers each at a pitch of 0.68 um,
+# 8 um wide in the pmos row and 4 um in the nmos row: two shorted dummies at each end, then 8
+# units of two fingers around a shared drain, in the order A B B A A B B A, so that A and B have
+# one centroid. The sources (srct, srcb) run on Metal2 over the rows, the drains on Metal1 straps
+# through both rows to outp and outn on Metal2 between them. The A gates join on the outer poly
+# bar row, the B gates on the inner one.
 set P     0.68                 ;# finger pitch: gate 0.3, contact column 0.38
-set NF    68
+set NU    8                    ;# units per row
+set NF    [expr {2 * $NU + 4}]
 set X0    [expr {-($NF / 2) * $P}]
-set WP    2.0                  ;# pmos finger width
-set WN    1.0                  ;# nmos finger width
+set WP    8.0                  ;# pmos finger width
+set WN    4.0                  ;# nmos finger width
+set GAP   2.0                  ;# between the rows, for outp and outn
 set YP    0.0                  ;# bottom of the pmos active
-set YN    -3.0                 ;# bottom of the nmos active
+set YN    [expr {$YP - $GAP - $WN}]
 proc col {i} { global X0 P; return [expr {$X0 + $i * $P}] }
 proc gleft {f} { return [expr {[col $f] + 0.19}] }
 proc unitkind {u} { return [expr {($u % 4 == 0 || $u % 4 == 3) ? "A" : "B"}] }
 
 set xa0 [expr {[col 0] - 0.15}]
 set xa1 [expr {[col $NF] + 0.15}]
-# mirror of the pmos side's gate rows onto the nmos side
-proc my {y} { return [expr {-1.0 - $y}] }
+# mirror of the rows above the pmos active onto those below the nmos active
+proc my {y} { global YP WP YN; return [expr {$YP + $WP + $YN - $y}] }
+
+# centre lines: gate bars and tap row above the pmos, Metal2 buses
+set barB  [expr {$YP + $WP + 0.33}]
+set barA  [expr {$YP + $WP + 0.93}]
+set tap   [expr {$YP + $WP + 1.65}]
+set ysrct [expr {$YP + $WP / 2.0}]
+set youtp [expr {$YP - $GAP / 4.0}]
+set youtn [expr {$YP - 3.0 * $GAP / 4.0}]
+set ysrcb [expr {$YN + $WN / 2.0}]
 
 # active
 R pdiff $xa0 $YP $xa1 [expr {$YP + $WP}]
 R ndiff $xa0 $YN $xa1 [expr {$YN + $WN}]
-R nwell [expr {$xa0 - 0.31}] -0.31 [expr {$xa1 + 0.31}] 4.21
+R nwell [expr {$xa0 - 0.31}] [expr {$YP - 0.31}] [expr {$xa1 + 0.31}] [expr {$tap + 0.56}]
 
 # gate fingers: A reach the outer bar row, B and dummies the inner one
 for {set f 0} {$f < $NF} {incr f} {
     set x [gleft $f]
     if {$f < 2 || $f >= $NF - 2} { set k D } else { set k [unitkind [expr {($f - 2) / 2}]] }
-    set top [expr {$k eq "A" ? 3.08 : 2.48}]
-    R poly $x -0.18 [expr {$x + 0.3}] $top
+    set top [expr {($k eq "A" ? $barA : $barB) + 0.15}]
+    R poly $x [expr {$YP - 0.18}] [expr {$x + 0.3}] $top
     R poly $x [my $top] [expr {$x + 0.3}] [expr {$YN + $WN + 0.18}]
 }
+
 # gate bars and contacts
-proc bar {f1 f2 y1 y2} { R poly [gleft $f1] $y1 [expr {[gleft $f2] + 0.3}] $y2 }
-bar 0 1 2.18 2.48
-bar [expr {$NF - 2}] [expr {$NF - 1}] 2.18 2.48
-bar 0 1 [my 2.48] [my 2.18]
-bar [expr {$NF - 2}] [expr {$NF - 1}] [my 2.48] [my 2.18]
+proc bar {f1 f2 y} { R poly [gleft $f1] [expr {$y - 0.15}] [expr {[gleft $f2] + 0.3}] [expr {$y + 0.15}] }
+foreach y [list $barB [my $barB]] {
+    bar 0 1 $y
+    bar [expr {$NF - 2}] [expr {$NF - 1}] $y
+}
 set u 0
-while {$u < 32} {
+while {$u < $NU} {
     set k [unitkind $u]
     set v $u
-    while {$v + 1 < 32 && [unitkind [expr {$v + 1}]] eq $k} { incr v }
+    while {$v + 1 < $NU && [unitkind [expr {$v + 1}]] eq $k} { incr v }
     set f1 [expr {2 + 2 * $u}]
     set f2 [expr {3 + 2 * $v}]
-    if {$k eq "A"} { set yb {2.78 3.08} } else { set yb {2.18 2.48} }
-    bar $f1 $f2 {*}$yb
-    bar $f1 $f2 [my [lindex $yb 1]] [my [lindex $yb 0]]
+    set y [expr {$k eq "A" ? $barA : $barB}]
+    bar $f1 $f2 $y
+    bar $f1 $f2 [my $y]
     set u [expr {$v + 1}]
 }
+
 # gate buses on Metal1 over the bars
-R m1 [expr {[col 5] - 0.13}] 2.20 [expr {[col 63] + 0.13}] 2.46
-R m1 [expr {[col 3] - 0.13}] 2.80 [expr {[col 65] + 0.13}] 3.06
-R m1 [expr {[col 5] - 0.13}] [my 2.46] [expr {[col 63] + 0.13}] [my 2.20]
-R m1 [expr {[col 3] - 0.13}] [my 3.06] [expr {[col 65] + 0.13}] [my 2.80]
-for {set u 0} {$u < 32} {incr u} {
+proc bus {x1 x2 y} { R m1 [expr {$x1 - 0.13}] [expr {$y - 0.13}] [expr {$x2 + 0.13}] [expr {$y + 0.13}] }
+foreach y [list $barB [my $barB]] { bus [col 5] [col [expr {$NF - 5}]] $y }
+foreach y [list $barA [my $barA]] { bus [col 3] [col [expr {$NF - 3}]] $y }
+for {set u 0} {$u < $NU} {incr u} {
     set x [col [expr {3 + 2 * $u}]]
-    set y [expr {[unitkind $u] eq "A" ? 2.93 : 2.33}]
+    set y [expr {[unitkind $u] eq "A" ? $barA : $barB}]
     pcon $x $y
     pcon $x [my $y]
 }
-pcon [col 1] 2.33
-pcon [col [expr {$NF - 1}]] 2.33
-pcon [col 1] [my 2.33]
-pcon [col [expr {$NF - 1}]] [my 2.33]
+foreach x [list [col 1] [col [expr {$NF - 1}]]] {
+    pcon $x $barB
+    pcon $x [my $barB]
+}
 
 # source and drain straps, contacts and vias
 for {set i 0} {$i <= $NF} {incr i} {
@@ -156,43 +169,45 @@ for {set i 0} {$i <= $NF} {incr i} {
     if {$drain} {
         R m1 [expr {$x - 0.13}] [expr {$YN + 0.02}] [expr {$x + 0.13}] [expr {$YP + $WP - 0.02}]
     } else {
-        set t [expr {($i == 1 || $i == $NF - 1) ? 2.46 : $YP + $WP - 0.02}]
-        set b [expr {($i == 1 || $i == $NF - 1) ? [my 2.46] : $YN + 0.02}]
+        set tie [expr {$i == 1 || $i == $NF - 1}]
+        set t [expr {$tie ? $barB + 0.13 : $YP + $WP - 0.02}]
+        set b [expr {$tie ? [my [expr {$barB + 0.13}]] : $YN + 0.02}]
         R m1 [expr {$x - 0.13}] [expr {$YP + 0.02}] [expr {$x + 0.13}] $t
         R m1 [expr {$x - 0.13}] $b [expr {$x + 0.13}] [expr {$YN + $WN - 0.02}]
     }
     R pdc [expr {$x - 0.08}] [expr {$YP + 0.07}] [expr {$x + 0.08}] [expr {$YP + $WP - 0.07}]
     R ndc [expr {$x - 0.08}] [expr {$YN + 0.07}] [expr {$x + 0.08}] [expr {$YN + $WN - 0.07}]
     if {$drain} {
-        via 1 $x [expr {[unitkind [expr {($i - 3) / 2}]] eq "A" ? -0.5 : -1.5}]
+        via 1 $x [expr {[unitkind [expr {($i - 3) / 2}]] eq "A" ? $youtp : $youtn}]
     } else {
-        via 1 $x 1.40
-        via 1 $x -2.5
+        via 1 $x $ysrct
+        via 1 $x $ysrcb
     }
 }
+
 # Metal2 buses: srct over the pmos, outp and outn between the rows, srcb over the nmos
-R m2 [expr {[col 0] - 0.15}] 1.15 [expr {[col $NF] + 0.15}] 1.65
-R m2 [expr {[col 3] - 0.15}] -0.7 [expr {[col [expr {$NF - 3}]] + 0.15}] -0.3
-R m2 [expr {[col 5] - 0.15}] -1.7 [expr {[col [expr {$NF - 5}]] + 0.15}] -1.3
-R m2 [expr {[col 0] - 0.15}] -2.75 [expr {[col $NF] + 0.15}] -2.25
-L srct m2 0 1.40
-L outp m2 0 -0.5
-L outn m2 0 -1.5
-L srcb m2 0 -2.5
+R m2 [expr {[col 0] - 0.15}] [expr {$ysrct - 0.25}] [expr {[col $NF] + 0.15}] [expr {$ysrct + 0.25}]
+R m2 [expr {[col 3] - 0.15}] [expr {$youtp - 0.2}] [expr {[col [expr {$NF - 3}]] + 0.15}] [expr {$youtp + 0.2}]
+R m2 [expr {[col 5] - 0.15}] [expr {$youtn - 0.2}] [expr {[col [expr {$NF - 5}]] + 0.15}] [expr {$youtn + 0.2}]
+R m2 [expr {[col 0] - 0.15}] [expr {$ysrcb - 0.25}] [expr {[col $NF] + 0.15}] [expr {$ysrcb + 0.25}]
+L srct m2 0 $ysrct
+L outp m2 0 $youtp
+L outn m2 0 $youtn
+L srcb m2 0 $ysrcb
 
 # well taps: an ntap row above the pmos gate buses (vdd), a ptap row below the nmos ones (vss)
-R ntap $xa0 3.40 $xa1 3.90
-R m1 $xa0 3.45 $xa1 3.85
-R ntapc [expr {$xa0 + 0.1}] 3.57 [expr {$xa1 - 0.1}] 3.73
-R ptap $xa0 [my 3.90] $xa1 [my 3.40]
-R m1 $xa0 [my 3.85] $xa1 [my 3.45]
-R ptapc [expr {$xa0 + 0.1}] [my 3.73] [expr {$xa1 - 0.1}] [my 3.57]
-L vdd m1 0 3.65
-L vss m1 0 [my 3.65]
-L gpa m1 0 2.93
-L gpb m1 0 2.33
-L gna m1 0 [my 2.93]
-L gnb m1 0 [my 2.33]
+R ntap $xa0 [expr {$tap - 0.25}] $xa1 [expr {$tap + 0.25}]
+R m1 $xa0 [expr {$tap - 0.2}] $xa1 [expr {$tap + 0.2}]
+R ntapc [expr {$xa0 + 0.1}] [expr {$tap - 0.08}] [expr {$xa1 - 0.1}] [expr {$tap + 0.08}]
+R ptap $xa0 [my [expr {$tap + 0.25}]] $xa1 [my [expr {$tap - 0.25}]]
+R m1 $xa0 [my [expr {$tap + 0.2}]] $xa1 [my [expr {$tap - 0.2}]]
+R ptapc [expr {$xa0 + 0.1}] [my [expr {$tap + 0.08}]] [expr {$xa1 - 0.1}] [my [expr {$tap - 0.08}]]
+L vdd m1 0 $tap
+L vss m1 0 [my $tap]
+L gpa m1 0 $barA
+L gpb m1 0 $barB
+L gna m1 0 [my $barA]
+L gnb m1 0 [my $barB]
 
 # ================================================================ the input capacitors
 # Each 1 pF capacitor is two parallel halves. The pmos gates' four halves lie in a row above the
@@ -201,11 +216,12 @@ L gnb m1 0 [my 2.33]
 # two rows mirror each other. Bottom plates: xp at the ends of both rows, joined by a Metal5 loop
 # down the sides and along the bottom; xn in the middle, one Metal5 plate in each row, joined by
 # two Metal5 strips across the inverters. Top plates are the gates: each drops beside its row
-# through a via staircase to Metal2 and on to its gate bus.
+# through a via staircase to Metal2 and on to its gate bus. The inverter rows are narrower than
+# the capacitor rows, so the A buses run on past the row ends to the A drops under CPA and CNA.
 set CL  [snap2 [expr {$CIN * $CIN / 2.0 / $CIN_W}]]   ;# length of a half
 set PW  [expr {$CIN_W + 1.2}]                          ;# Metal5 plate of a half
 set PH  [expr {$CL + 1.2}]
-set YC  6.5                                            ;# bottom of the upper row's plates
+set YC  [expr {$tap + 2.85}]                           ;# bottom of the upper row's plates
 set yc  [expr {$YC + $PH / 2.0}]
 set xB  [expr {$PW / 2.0 + 0.3}]
 set xA  [expr {1.5 * $PW + 0.9}]
@@ -222,15 +238,16 @@ proc drop {xbus ybus ystair dx tab} {
     lassign [stair 2 6 $xbus $ystair $dx] xt yt
     R m6 [expr {$xt - 0.82}] $ystair [expr {$xt + 0.82}] $tab
 }
-set xg [expr {[col 3] + 0.08}]
-drop $xg 2.93 5.0 0.5 [expr {$tmb + 0.5}]
-drop [expr {-$xg}] 2.93 5.0 -0.5 [expr {$tmb + 0.5}]
-drop -2.5 2.33 5.0 -0.5 [expr {$tmb + 0.5}]
-drop 2.5 2.33 5.0 0.5 [expr {$tmb + 0.5}]
-drop $xg [my 2.93] [my 5.0] 0.5 [my [expr {$tmb + 0.5}]]
-drop [expr {-$xg}] [my 2.93] [my 5.0] -0.5 [my [expr {$tmb + 0.5}]]
-drop -2.5 [my 2.33] [my 5.0] -0.5 [my [expr {$tmb + 0.5}]]
-drop 2.5 [my 2.33] [my 5.0] 0.5 [my [expr {$tmb + 0.5}]]
+set ystair [expr {$YC - 1.5}]
+set tab    [expr {$tmb + 0.5}]
+set xg     [expr {-$xA - 0.3}]                         ;# the A drops' staircases end under CPA and CNA
+foreach {x y dx} [list $xg $barA 0.5 [expr {-$xg}] $barA -0.5 -2.5 $barB -0.5 2.5 $barB 0.5] {
+    drop $x $y $ystair $dx $tab
+    drop $x [my $y] [my $ystair] $dx [my $tab]
+}
+
+# extend the A buses past the row ends to their drops
+foreach y [list $barA [my $barA]] { bus [expr {$xg - 0.02}] [expr {0.02 - $xg}] $y }
 
 # bottom plates: xn across the middle, xp around the sides and the bottom
 set xe [expr {$xA + $PW / 2.0}]                         ;# outer edge of the rows
@@ -419,13 +436,15 @@ R ntap $sx0 [ry 8.1] $sx1 [ry 8.6]
 R ntapc [expr {$sx0 + 0.1}] [ry 8.27] [expr {$sx1 - 0.1}] [ry 8.43]
 R ptap $sx0 [ry 0] $sx1 [ry 0.5]
 R ptapc [expr {$sx0 + 0.1}] [ry 0.17] [expr {$sx1 - 0.1}] [ry 0.33]
-R m1 [expr {$xa1 + 4.7}] [ry 8.15] $sx1 [ry 8.55]
-R m1 [expr {$xa1 + 4.0}] [ry 0.05] $sx1 [ry 0.45]
+set xvdd [expr {$xe + 0.82}]                      ;# the rail risers, just outside the capacitor rows
+set xvss [expr {$xe + 0.12}]
+R m1 [expr {$xvdd - 0.15}] [ry 8.15] $sx1 [ry 8.55]
+R m1 [expr {$xvss - 0.15}] [ry 0.05] $sx1 [ry 0.45]
 
 # vdd and vss from the inverters' tap rows to the switch row's, on Metal3 between the blocks
-R m1 $xa1 3.45 [expr {$xa1 + 5.0}] 3.85
-R m1 $xa1 [my 3.85] [expr {$xa1 + 4.3}] [my 3.45]
-foreach {x yt yb} [list [expr {$xa1 + 4.85}] 3.65 [ry 8.35] [expr {$xa1 + 4.15}] [my 3.65] [ry 0.25]] {
+R m1 $xa1 [expr {$tap - 0.2}] [expr {$xvdd + 0.15}] [expr {$tap + 0.2}]
+R m1 $xa1 [my [expr {$tap + 0.2}]] [expr {$xvss + 0.15}] [my [expr {$tap - 0.2}]]
+foreach {x yt yb} [list $xvdd $tap [ry 8.35] $xvss [my $tap] [ry 0.25]] {
     via 1 $x $yt
     via 2 $x $yt
     via 1 $x $yb

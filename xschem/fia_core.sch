@@ -24,33 +24,33 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p17 lab=g3}
 C {devices/ipin.sym} -400 -260 0 0 {name=p18 lab=g4}
 T {fia_core} -400 -660 0 0 0.4 0.4 {}
 T {inverters} 0 -660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MPA l=0.3u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MPA l=0.3u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.46p ad=12.46p ps=78.46u pd=78.46u}
+as=13.36p ad=13.36p ps=75.34u pd=75.34u}
 C {devices/lab_pin.sym} 20 -590 0 1 {name=l19 sig_type=std_logic lab=srct}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l20 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 -560 0 0 {name=l21 sig_type=std_logic lab=gpa}
 C {devices/lab_pin.sym} 20 -560 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {32 units of 2u/0.3u, the pmos replica unit; sets start current and gain} 90 -570 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -460 0 0 {name=MNA l=0.3u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -460 0 0 {name=MNA l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.23p ad=6.23p ps=45.46u pd=45.46u}
+as=6.68p ad=6.68p ps=39.34u pd=39.34u}
 C {devices/lab_pin.sym} 20 -490 0 1 {name=l23 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l24 sig_type=std_logic lab=srcb}
 C {devices/lab_pin.sym} -20 -460 0 0 {name=l25 sig_type=std_logic lab=gna}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {32 units of 1u/0.3u, the nmos replica unit} 90 -470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MPB l=0.3u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MPB l=0.3u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.46p ad=12.46p ps=78.46u pd=78.46u}
+as=13.36p ad=13.36p ps=75.34u pd=75.34u}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l27 sig_type=std_logic lab=srct}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l28 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l29 sig_type=std_logic lab=gpb}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l30 sig_type=std_logic lab=vdd}
 T {matched to MPA} 90 -350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=MNB l=0.3u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=MNB l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.23p ad=6.23p ps=45.46u pd=45.46u}
+as=6.68p ad=6.68p ps=39.34u pd=39.34u}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l31 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l32 sig_type=std_logic lab=srcb}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l33 sig_type=std_logic lab=gnb}
