@@ -40,12 +40,12 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
 + v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vcm) v(vdd) v(vdd_s) v(inp) v(inn)
 * gate common-mode step
 save v(xdut.phi1e) v(xdut.phi2) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb)
-tran 0.1n 1.6u
+tran 0.25n 1.6u
 * supply power, cycles 54 to 63 at maximum gain
 let p_ip = v(vdd)*(v(vdd_s)-v(vdd))/1
 meas tran power_w avg p_ip from=1.35u to=1.6u

@@ -31,10 +31,10 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
 + v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vdd) v(inp) v(inn)
-tran 0.1n 2.005u
+tran 0.25n 2.005u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(inp) v(inn) v(vdd)
