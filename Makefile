@@ -9,7 +9,7 @@ RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png test signoff sim $(RUNS) crossings clean
+.PHONY: all netlists layout layout-png test signoff sim $(RUNS) track-idle-gain input-cm-step crossings clean
 
 all: netlists
 
@@ -44,6 +44,19 @@ sim: netlists
 # design-review runs at every corner, recorded in doc/; the deck is the target with underscores
 $(RUNS): netlists
 	for corner in $(CORNERS); do scripts/run_deck.sh runs/$(subst -,_,$@).sp $$corner; done
+
+# gain after idle runs of 10 and 100 cycles at every setting, slow corner, recorded in doc/track.rst
+SETTINGS := 0 1 2 3 4
+track-idle-gain: netlists
+	mkdir -p build/decks
+	for s in $(SETTINGS); do sed 's/^\.param setting=4/.param setting='$$s'/' runs/track_idle_gain.sp > build/decks/track_idle_gain_$$s.sp; done
+	for s in $(SETTINGS); do echo build/decks/track_idle_gain_$$s.sp ss_cold; done | xargs -P 5 -n 2 scripts/run_deck.sh
+	for s in $(SETTINGS); do python3 benches/sampled.py track_idle --dir build/runs/track_idle_gain_$${s}_ss_cold; done
+
+# rail-to-rail input common-mode steps, recorded in doc/gate_bias.rst
+input-cm-step: netlists
+	for corner in ss_cold ff_hot; do echo runs/input_cm_step.sp $$corner; done | xargs -P 2 -n 2 scripts/run_deck.sh
+	for corner in ss_cold ff_hot; do python3 benches/sampled.py cm_step --dir build/runs/input_cm_step_$$corner; done
 
 # each block's shortest bench once at the crossings of the corners, recorded in doc/crossings.rst
 CROSSINGS := ss_hot ff_lowv ff_cold ss_bcs ff_wcs

@@ -1,4 +1,4 @@
-* godfia cmloop: loop filter started off balance, reservoir midpoint read each cycle
+* godfia cmloop: common-mode loop released from the bottom of its range
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice
@@ -23,19 +23,25 @@ rtrk g_s trk 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
-* start the loop filter at the low end of its range, with no error held
-.ic v(xdut.vctl)={vctl_start} v(xdut.xdet.hold)=0 v(xdut.xdet.hold2)=0
+* hold the loop filter at the bottom of its range, then release it
+* The switch opens in the phi1 of cycle 6, after vbn, vbp and the reservoir midpoint have
+* settled to the held vctl, so the first released amplification starts from a steady offset.
+vhold vctl_s 0 {vctl_start}
+vrelease release 0 pwl(0 1 152n 1 152.1n 0)
+shold vctl_s xdut.vctl release 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
+.ic v(xdut.xdet.hold)=0 v(xdut.xdet.hold2)=0
 
 * phase generator in its phase 1 state
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
 + v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl)
-tran 0.1n 2.01u
+save v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl) v(sarp) v(sarn) v(vcm)
+tran 0.25n 2.01u
 set wr_singlescale
 set wr_vecnames
-wrdata samples.txt v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl)
+wrdata samples.txt v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl) v(sarp) v(sarn) v(vcm)
 .endc
 .end

@@ -10,9 +10,11 @@ vclk clk_s 0 pulse(0 {vdd} 12.45n 0.1n 0.1n 12.4n 25n)
 rclk clk_s clk 50
 
 * differential input through 500 ohm each side, tone plus any held level on vin_held
+* A bench may also move the input common mode through vin_shift.
 rheld vin_held 0 1meg
-binp inp_s 0 v = {vin_cm} + {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0) + v(vin_held)/2
-binn inn_s 0 v = {vin_cm} - {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0) - v(vin_held)/2
+rshift vin_shift 0 1meg
+binp inp_s 0 v = {vin_cm} + v(vin_shift) + {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0) + v(vin_held)/2
+binn inn_s 0 v = {vin_cm} + v(vin_shift) - {vin_amp}/2*sin(6.283185307*{vin_f}*time)*(time < {vin_stop} ? 1 : 0) - v(vin_held)/2
 rinp inp_s inp 500
 rinn inn_s inn 500
 

@@ -10,7 +10,9 @@ PERIOD = 25e-9
 READ_OUT = 4e-9      # into the next reset phase: the SAR holds, before its return to vcm
 READ_IN = 12.3e-9    # just before the fall of phi1, where the input is sampled
 READ_MID = 24.8e-9   # end of amplification
-START_OFFSET = (0.09, 0.11)   # the loop rows start the reservoir midpoint 100 mV from vdd/2
+START_OFFSET = 0.1      # the loop rows start the reservoir midpoint 100 mV from vdd/2
+LOOP_RECORD = np.arange(6, 80)   # amplifications after the loop filter is released
+LOOP_TOLERANCE = 5e-3
 
 # held input levels, a high level then a low one
 HOLD_CYCLES = 5
@@ -41,6 +43,15 @@ READY_TOLERANCE = 1e-3
 READY_AMPLIFICATIONS = 30
 READY_NODES = ("v(xdut.vbn)", "v(xdut.vbp)", "v(vcm)")
 FUNCTION_RECORD = np.arange(210, 250)
+
+# idle-gain run: trk high, then one amplification in 11 cycles, then one in 101
+IDLE_HOLD = 13               # first cycle of the high level while trk is high
+IDLE_PAIRS = {11: (57, 68), 101: (169, 270)}   # amplified cycles, high level then low
+
+# input common-mode steps: first sample after each step and the settled samples that follow
+CM_STEPS = {"up": (20, np.arange(30, 35)), "down": (35, np.arange(45, 50)),
+            "up_idle": (56, np.arange(66, 71)), "down_idle": (77, np.arange(87, 92))}
+READ_BIAS = 12.0e-9   # the gates are released at the fall of phi1e
 
 # track request: trk read in phi1, the phases in phi2
 READ_TRK = 6e-9
@@ -114,16 +125,17 @@ def differential(columns, cycles, offset, plus, minus):
     return sample(columns, plus, cycles, offset) - sample(columns, minus, cycles, offset)
 
 
-def settle_cycles(error, tolerance):
-    """Cycles until the error stays within tolerance, and the overshoot in percent of the start."""
+def settle_cycles(error, tolerance, start):
+    """Cycles until the error stays within tolerance, and the overshoot in percent of the start
+    error. A loop that never settles gets the length of the record."""
     error = np.asarray(error, dtype=float)
-    start = error[0]
-    if abs(start) <= tolerance:
+    if abs(error[0]) <= tolerance:
         raise MeasureError("the loop starts within tolerance, so nothing is measured")
     outside = np.nonzero(np.abs(error) > tolerance)[0]
     if outside[-1] == len(error) - 1:
-        raise MeasureError("the loop has not settled within the record")
-    overshoot = max(0.0, float(np.max(-error * np.sign(start)))) / abs(start) * 100
+        print(f"sampled: the loop has not settled within {len(error)} cycles", file=sys.stderr)
+        return len(error), 0.0
+    overshoot = max(0.0, float(np.max(-error * np.sign(error[0])))) / start * 100
     return int(outside[-1] + 1), overshoot
 
 
@@ -169,6 +181,40 @@ def bench_track(columns):
         "phase_errors": errors,
         "idle_gain_error_db": float(np.max(np.abs(error_db))),
     }
+
+
+def bench_track_idle(columns):
+    """Gain of a pair of amplifications that each follow an idle run, against the gain with trk
+    high, in dB."""
+    reference = held_gain(columns, IDLE_HOLD, GAIN_STEP)
+    figures = {"gain_db": 20 * np.log10(reference)}
+    for period, cycles in IDLE_PAIRS.items():
+        cycles = np.asarray(cycles)
+        step_in = -np.diff(differential(columns, cycles, READ_IN, "v(inp)", "v(inn)"))[0]
+        if not abs(step_in - GAIN_STEP) <= HELD_TOLERANCE * GAIN_STEP:
+            raise MeasureError(f"input step of {step_in * 1e3:.3g} mV across cycles {cycles}")
+        step_out = -np.diff(held_output(columns, cycles))[0]
+        if step_out <= 0:
+            raise MeasureError(f"no output step across cycles {cycles}")
+        figures[f"error_{period}_db"] = 20 * np.log10(step_out / step_in / reference)
+    return figures
+
+
+def bench_cm_step(columns):
+    """Error of the first sample after each input common-mode step against the settled samples
+    that follow it, in percent, and how far vbn and vbp are from their settled values when the
+    gates are released for that sample, in mV."""
+    figures = {}
+    for name, (first, settled) in CM_STEPS.items():
+        out = held_output(columns, np.concatenate(([first], settled)))
+        reference = np.median(out[1:])
+        if reference <= 0:
+            raise MeasureError(f"no output from the held level after the {name} step")
+        figures[f"{name}_error_pct"] = abs(out[0] - reference) / reference * 100
+        for node in ("vbn", "vbp"):
+            bias = sample(columns, f"v(xdut.{node})", np.concatenate(([first], settled)), READ_BIAS)
+            figures[f"{name}_{node}_mv"] = abs(bias[0] - np.median(bias[1:])) * 1e3
+    return figures
 
 
 def ready_time(columns):
@@ -361,25 +407,38 @@ def bench_se_psrr(columns):
 
 
 def bench_cmloop(columns):
-    cycles = np.arange(0, 80)
+    """Settling from the last amplification at least 100 mV off vdd/2 to within 5 mV of the final
+    midpoint, and the output common-mode error left at the end. A start further off is allowed,
+    because the loop must pass 100 mV on its way. A start short of 100 mV gives no settling
+    figures, so their rows fail."""
+    cycles = LOOP_RECORD
     midpoint = (sample(columns, "v(xdut.ctop)", cycles, READ_MID)
                 + sample(columns, "v(xdut.cbot)", cycles, READ_MID)) / 2
-    half_rail = sample(columns, "v(vdd)", cycles, READ_MID) / 2
+    offset = midpoint - sample(columns, "v(vdd)", cycles, READ_MID) / 2
     final = np.mean(midpoint[-10:])
-    start_offset = midpoint[0] - half_rail[0]
-    final_offset = final - np.mean(half_rail[-10:])
-    print(f"sampled: midpoint starts {start_offset * 1e3:.1f} mV and ends "
-          f"{final_offset * 1e3:.1f} mV from vdd/2", file=sys.stderr)
-    if not START_OFFSET[0] <= abs(start_offset) <= START_OFFSET[1]:
-        raise MeasureError(f"the midpoint starts {start_offset * 1e3:.1f} mV from vdd/2, "
-                           "not the 100 mV that the loop rows start from")
-    settle, overshoot = settle_cycles(midpoint - final, 5e-3)
-    return {
-        "start_offset_mv": start_offset * 1e3,
-        "final_offset_mv": final_offset * 1e3,
-        "settle_cycles": settle,
-        "overshoot_pct": overshoot,
+    tail = cycles[-10:] + 1
+    common = (sample(columns, "v(sarp)", tail, READ_OUT) + sample(columns, "v(sarn)", tail, READ_OUT)) / 2
+    residual = np.mean(common - sample(columns, "v(vcm)", tail, READ_OUT))
+    print(f"sampled: midpoint starts {offset[0] * 1e3:.1f} mV and ends "
+          f"{np.mean(offset[-10:]) * 1e3:.1f} mV from vdd/2", file=sys.stderr)
+    figures = {
+        "start_offset_mv": offset[0] * 1e3,
+        "final_offset_mv": np.mean(offset[-10:]) * 1e3,
+        "residual_mv": abs(residual) * 1e3,
     }
+    beyond = np.nonzero(np.abs(offset) >= START_OFFSET)[0]
+    if not len(beyond) or beyond[0] != 0:
+        print(f"sampled: the midpoint starts {offset[0] * 1e3:.1f} mV from vdd/2, less than the "
+              "100 mV that the loop rows start from, so no settling figures", file=sys.stderr)
+        return figures
+    first = beyond[-1]
+    if first >= len(cycles) - 10:
+        print(f"sampled: the midpoint is still 100 mV off at cycle {cycles[first]}", file=sys.stderr)
+        settle, overshoot = len(cycles), 0.0
+    else:
+        settle, overshoot = settle_cycles(midpoint[first:] - final, LOOP_TOLERANCE, START_OFFSET)
+    figures.update(settle_cycles=settle, overshoot_pct=overshoot)
+    return figures
 
 
 # gate common-mode step at the fall of phi1
@@ -446,6 +505,8 @@ BENCHES = {
     "psrr": bench_psrr,
     "psrr10": bench_psrr10,
     "track": bench_track,
+    "track_idle": bench_track_idle,
+    "cm_step": bench_cm_step,
 }
 
 

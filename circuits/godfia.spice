@@ -7,7 +7,7 @@ xbias vctl vbn vbp vcm vdd vss gate_bias
 
 * core and common-mode detector
 xcore vdd vss xp xn outp outn gpa gna gpb gnb srct srcb ctop cbot g1 g2 g3 g4 fia_core
-xdet outp outn vctl vbp phi1 phi1b phi2 phi2b vdd vss cm_detector
+xdet outp outn vctl vbp phi1 phi1e phi2 phi2b vdd vss cm_detector
 
 * reservoir recharge to the rails in phi1
 xs1t ctop vdd phi1 phi1b vdd vss tg_switch wn=0.15u wp=32u

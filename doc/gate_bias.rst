@@ -45,17 +45,21 @@ Reference
 Replicas
    The nmos replica MN6 (W = 1 um, L = 0.3 um) and the pmos replica MP7
    (W = 2 um, L = 0.3 um) are single core units connected as diodes on the
-   internal nodes ``refn`` and ``refp``. Each gets a fixed share of Iref/12
-   (MP3 into ``refn``, MN3 out of ``refp``) plus a steered share. The
+   internal nodes ``refn`` and ``refp``. Each gets a fixed share of Iref/96
+   (MP3 into ``refn``, MN3 out of ``refp``, both 8 um long) plus a steered share. The
    replica nodes carry no load and no decoupling, so they settle in a few
    hundred nanoseconds.
 
 Steering
-   MP4 supplies a tail of Iref to the pmos pair MP5 (gate vctl) and MP6
+   MP4 supplies a tail of 3 Iref to the pmos pair MP5 (gate vctl) and MP6
    (gate ``tap``). The tail is large against the fixed shares, so vctl can
-   move each replica current by a factor of about 13 and (vbn + vbp)/2 by
-   about 0.35 V per volt near the tap. With a tail of Iref/6 the loop had
-   too little range (see *Common-mode loop without range*). The tap-side
+   move each replica current by a factor of about 290. The loop needs this
+   range to hold the reservoir midpoint 100 mV from vdd/2 at ss_cold. With
+   a tail of Iref and shares of Iref/12 the midpoint reached only 54 mV
+   there, and with a tail of Iref/6 the loop had far too little range (see
+   *Common-mode loop without range*). Note that the tail also sets the
+   replica current at balance (1.5 Iref), so it moves the core current and
+   the gain with it. The tap-side
    drain feeds the nmos replica. The vctl-side drain goes through the
    mirror MN4 and MN5 and is pulled out of the pmos replica. The drive
    below copies the replica voltages, so the steering of vbn and vbp by
@@ -102,12 +106,13 @@ vcm divider
    at tt.
 
 vcm precharge
-   After power-up MP22 charges C7 (1.35 pF) with Iref/12. Until ``ready``
+   After power-up MP22 charges C7 (0.2 pF) with Iref/12. Until ``ready``
    crosses the threshold of the first of four inverters, MP25 and MN25
    connect a second divider of two 20 kohm rppd resistors (R6 and R7)
    across the supply, which pulls vcm to vdd/2 with a time constant of
-   about 0.15 us. The precharge ends 1.5 us (ff_hot) to 4.9 us (ss_cold)
-   after the supply ramp and draws 27 to 33 uA while it lasts. The four
+   about 0.15 us. With C7 at 1.35 pF the precharge ended 1.5 us (ff_hot)
+   to 4.9 us (ss_cold) after the supply ramp. It has not been timed again
+   since C7 became 0.2 pF. It draws 27 to 33 uA while it lasts. The four
    inverters open both switches within a nanosecond of each other. MP25
    is twice as wide as MN25, so its larger junction charge and its higher
    on-resistance leave vcm within about 1 mV when the switches open.

@@ -114,14 +114,19 @@ def test_sample_reads_the_hold_instant(tmp_path):
 
 def test_settle_and_overshoot():
     error = 0.1 * (-0.5) ** np.arange(20)
-    settle, overshoot = sampled.settle_cycles(error, 5e-3)
+    settle, overshoot = sampled.settle_cycles(error, 5e-3, 0.1)
     assert settle == 5
     assert overshoot == pytest.approx(50.0)
 
 
-def test_settle_fails_when_never_settled():
+def test_settle_never_settled_gets_the_record_length():
+    settle, _ = sampled.settle_cycles(0.1 * np.ones(20), 5e-3, 0.1)
+    assert settle == 20
+
+
+def test_settle_refuses_a_start_within_tolerance():
     with pytest.raises(sampled.MeasureError):
-        sampled.settle_cycles(0.1 * np.ones(20), 5e-3)
+        sampled.settle_cycles(0.001 * np.ones(20), 5e-3, 0.1)
 
 
 def test_missing_file_fails(tmp_path):
@@ -197,27 +202,49 @@ def test_missing_vector_fails(tmp_path):
         sampled.bench_function(columns)
 
 
-def loop_record(folder, start_offset):
+def loop_record(folder, start_offset, offsets=None):
     cycles = 82
-    midpoint = 0.6 + start_offset * 0.5 ** np.arange(cycles)
+    release = sampled.LOOP_RECORD[0]
+    if offsets is None:
+        offsets = start_offset * 0.5 ** np.maximum(np.arange(cycles) - release, 0)
+    midpoint = 0.6 + offsets
     return write_samples(folder, {
         "v(xdut.ctop)": held(midpoint + 0.5, 24.8e-9 - sampled.PERIOD + 1e-12),
         "v(xdut.cbot)": held(midpoint - 0.5, 24.8e-9 - sampled.PERIOD + 1e-12),
         "v(vdd)": lambda t: 1.2 + 0 * t,
+        "v(sarp)": lambda t: 0.61 + 0 * t,
+        "v(sarn)": lambda t: 0.61 + 0 * t,
+        "v(vcm)": lambda t: 0.6 + 0 * t,
     }, cycles)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_cmloop_from_100_mv(tmp_path, sign):
-    figures = sampled.bench_cmloop(loop_record(tmp_path, sign * 0.1))
-    assert figures["start_offset_mv"] == pytest.approx(sign * 100, abs=0.5)
+    figures = sampled.bench_cmloop(loop_record(tmp_path, sign * 0.101))
+    assert figures["start_offset_mv"] == pytest.approx(sign * 101, abs=0.5)
     assert figures["settle_cycles"] == 5
     assert figures["overshoot_pct"] == pytest.approx(0.0)
 
 
-def test_cmloop_refuses_a_small_start(tmp_path):
-    with pytest.raises(sampled.MeasureError):
-        sampled.bench_cmloop(loop_record(tmp_path, 0.03))
+def test_cmloop_small_start_gives_no_settling_figures(tmp_path):
+    figures = sampled.bench_cmloop(loop_record(tmp_path, 0.03))
+    assert "settle_cycles" not in figures and "overshoot_pct" not in figures
+    assert figures["residual_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_cmloop_counts_from_the_last_cycle_100_mv_off(tmp_path):
+    release = sampled.LOOP_RECORD[0]
+    offsets = np.zeros(82)
+    offsets[:release + 7] = [0.15] * release + [0.15, 0.12, 0.101, 0.05, 0.02, 0.004, 0.0]
+    figures = sampled.bench_cmloop(loop_record(tmp_path, 0, offsets))
+    assert figures["start_offset_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["settle_cycles"] == 3
+
+
+def test_cmloop_runaway_gets_the_record_length(tmp_path):
+    offsets = -0.1 - 0.002 * np.arange(82)
+    figures = sampled.bench_cmloop(loop_record(tmp_path, 0, offsets))
+    assert figures["settle_cycles"] == len(sampled.LOOP_RECORD)
 
 
 # held-level gain: the bench holds +15 mV and -15 mV for each setting s from cycle 13 + 10 s and

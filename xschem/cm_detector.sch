@@ -9,7 +9,7 @@ C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=vctl}
 C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=vbp}
 C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=phi1}
-C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=phi1b}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=phi1e}
 C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=phi2}
 C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=phi2b}
 C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=vdd}
@@ -30,9 +30,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l15 sig_type=std_logic lab=sns}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 -380 0 0 {name=l17 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} -20 -380 0 0 {name=l17 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {resets the sense node to vss in phi1, rail-side so a plain nmos conducts} 90 -390 0 0 0.25 0.25 {}
+T {resets the sense node to vss until phi1e falls, before the output reset opens,\nso the outputs' turn-off step is sensed too; rail-side, so a plain nmos conducts} 90 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=MTR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 580 280 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {mirror output drives the loop filter} 690 270 0 0 0.25 0.25 {}
 T {loop filter} 0 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=CCTL model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 460 0 0 {name=CCTL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l49 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {200 fF, sets the per-cycle loop gain with the tail current} 60 450 0 0 0.25 0.25 {}
+T {600 fF, sets the per-cycle loop gain with the tail current,\nfor 8 to 11% overshoot} 60 450 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=MT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

@@ -74,30 +74,30 @@ C {lab_pin.sym} 830 250 0 0 {name=l57 sig_type=std_logic lab=start}
 C {lab_pin.sym} 870 250 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {kicks the mirror when start is high} 790 295 0 0 0.2 0.2 {}
 T {fixed shares and steering tail} 1090 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 0 0 0 {name=MP3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 0 0 0 {name=MP3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1170 -30 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1170 30 0 1 {name=l63 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 1130 0 0 0 {name=l64 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1170 0 0 1 {name=l65 sig_type=std_logic lab=vdd}
-T {Iref/12 into the nmos replica,\nthe floor of the steering range} 1090 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP4 l=1u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Iref/96 into the nmos replica,\nthe floor of the steering range} 1090 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP4 l=1u w=36u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.43p ad=2.43p ps=17.86u pd=17.86u}
+as=6.99p ad=6.99p ps=51.54u pd=51.54u}
 C {lab_pin.sym} 1420 -30 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 30 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l70 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1420 0 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {Iref as steered tail, so that vctl moves\n(vbn + vbp)/2 by about 0.35 V/V at the tap} 1340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 250 0 0 {name=MN3 l=1u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {3 Iref as steered tail, so that the loop\ncan hold the midpoint 100 mV off} 1340 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 250 0 0 {name=MN3 l=8u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.112p ad=0.112p ps=1.34u pd=1.34u}
 C {lab_pin.sym} 1170 220 0 1 {name=l74 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1170 280 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1130 250 0 0 {name=l76 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1170 250 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {Iref/12 out of the pmos replica} 1090 295 0 0 0.2 0.2 {}
+T {Iref/96 out of the pmos replica} 1090 295 0 0 0.2 0.2 {}
 T {steering pair against the divider tap} 1640 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MP5 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
