@@ -2,27 +2,32 @@ Common-mode loop
 ================
 
 The common-mode detector (``cm_detector``) couples both outputs through 25 fF onto a sense node
-that is held at vss in phi1 and released when phi1 falls. A small nmos tracks the sense node onto
-a 30 fF hold node during phi2 and holds its value at the end of amplification. In phi1 a second
-nmos passes that value on to a second 30 fF hold node, which a pmos pair compares with vss. The
-pair's tail (five pmos replica units, about 9 uA at tt) is always on. Its output branch, the
-second pmos and the mirror's output device, is steered onto the 200 fF loop filter only during
-an amplified phi2 and is folded onto the mirror diode otherwise, so vctl moves once per
-amplification by an amount set by the previous amplification's error, and holds through idle
-cycles. vctl steers the reference current in ``gate_bias`` between the nmos and pmos replicas. A
-rise of vctl raises vbn and vbp, so the nmos devices get stronger and the pmos devices weaker.
+that is held at vss until phi1e falls. The sense node therefore floats while the outputs are still
+held at vcm, and the turn-off step of the output reset switches, which open at the fall of phi1,
+is part of what it senses. A small nmos tracks the sense node onto a 30 fF hold node during phi2
+and holds its value at the end of amplification. In phi1 a second nmos passes that value on to a
+second 30 fF hold node, which a pmos pair compares with vss. The pair's tail (five pmos replica
+units, about 9 uA at tt) is always on. Its output branch, the second pmos and the mirror's output
+device, is steered onto the 600 fF loop filter only during an amplified phi2 and is folded onto
+the mirror diode otherwise, so vctl moves once per amplification by an amount set by the previous
+amplification's error, and holds through idle cycles. vctl steers a tail of 3 Iref in
+``gate_bias`` between the nmos and pmos replicas. A rise of vctl raises vbn and vbp, so the nmos
+devices get stronger and the pmos devices weaker.
 
-The loop settles where the output common mode at the end of amplification equals vcm. It does
-so inside its range at every corner, but it leaves the reservoir midpoint 35 to 67 mV below vdd/2,
-and it cannot start the midpoint 100 mV from vdd/2, so both loop rows stay in ``signoff/pending``
-(see *Common-mode loop without range*).
+The loop settles where the output common mode at the end of amplification equals vcm. The
+reservoir midpoint is not controlled and ends 13 to 39 mV below vdd/2.
 
 Settling
 --------
 
-The cmloop bench starts the loop filter at 0 V and the two hold nodes at vss, at maximum gain
-with zero input, and reads the midpoint at the end of every amplification for 80 cycles. The
-figures come from ``scripts/run_deck.sh benches/cmloop.sp`` at each corner (schematic).
+The cmloop bench holds vctl at 0 V through a bench switch for six cycles, at maximum gain with
+zero input, and releases it in the phi1 of cycle 6. It reads the midpoint at the end of every
+amplification up to cycle 79. The settling count starts at the last amplification that is at
+least 100 mV from vdd/2 and ends when the midpoint stays within 5 mV of its final value (the mean
+of the last ten cycles). A loop that never gets there is given the record length, 74 cycles. The
+bench also prints the output common mode on the SAR capacitors against vcm over the last ten
+cycles (row ``cm_loop_residual``, at most 30 mV). The figures come from the cmloop bench at each
+corner on the schematic, run outside sign-off with the committed netlists.
 
 .. list-table::
    :header-rows: 1
@@ -31,26 +36,33 @@ figures come from ``scripts/run_deck.sh benches/cmloop.sp`` at each corner (sche
      - ss_cold
      - tt
      - ff_hot
-   * - midpoint in the first cycle, from vdd/2 (mV)
-     - -61.2
-     - -61.7
-     - -74.6
-   * - largest distance from the final value (mV)
-     - 37.8
-     - 28.2
-     - 25.3
-   * - final midpoint, from vdd/2 (mV)
-     - -35.2
-     - -50.4
-     - -66.9
+   * - midpoint at release, from vdd/2 (mV)
+     - -117.5
+     - -132.1
+     - -109.0
    * - cycles until within 5 mV of the final value
-     - 24
-     - 12
      - 11
+     - 9
+     - 10
+   * - overshoot, in percent of 100 mV
+     - 8.8
+     - 8.1
+     - 11.4
+   * - final midpoint, from vdd/2 (mV)
+     - -39.3
+     - -13.3
+     - -21.8
+   * - output common mode against vcm, last ten cycles (mV)
+     - 19.5
+     - 0.8
+     - 0.05
    * - final vctl (V)
-     - 0.282
-     - 0.271
+     - 0.198
+     - 0.268
      - 0.263
+
+With the steering pair's gates swapped (the planted fault ``steering_sign_inverted``) the loop
+pins vctl near 0 V, and the output common mode ends 61 mV (tt) and 49 mV (ss_cold) from vcm.
 
 Authority run
 -------------

@@ -288,3 +288,66 @@ A second review of the plan worked four cases by hand. Each held for the plan.
      - fatal
      - The push-pull drive of 17.
      - ``make bias-cm-step``. The whole-circuit step run is listed in ``signoff/pending``.
+
+Review of the loop change
+-------------------------
+
+The change to the common-mode loop (the steering range, the sense release at phi1e, the larger
+loop filter, the cmloop bench's hold and the steering-sign fault) was reviewed before it was
+committed, by a reviewer who had only the requirements and the changed plan and worked cases by
+hand. Each case was then checked against whole-circuit runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Run or test that covers it
+   * - 31
+     - With the sense released at phi1e the loop must cancel the output reset's step by drift
+       during amplification. Taking the plan's drift of 0.03 to 0.05 of the midpoint offset, that
+       needs the midpoint more than vdd/2 off, so the loop would pin.
+     - fatal
+     - Does not hold in the circuit. The output common mode moves far more with the steering
+       than the plan's figure: from vctl 0 to 0.27 V at tt it went from +68 to -5 mV while the
+       midpoint went from -132 to -8 mV. The loop settles inside its range with vctl at 0.198,
+       0.268 and 0.263 V and the output common mode 19.5, 0.8 and 0.05 mV from vcm (ss_cold, tt,
+       ff_hot).
+     - cmloop bench (row ``cm_loop_residual``); function bench (row ``output_cm_error``).
+   * - 32
+     - A 300 fF loop filter leaves little room below 25% overshoot, and a second slow pole makes
+       the overshoot hard to bound.
+     - serious
+     - Fixed. With 300 fF the overshoot was 11.8, 17.9 and 23.8% (tt, ss_cold, ff_hot). The filter
+       is 600 fF, for 8.1, 8.8 and 11.4%, and the midpoint still settles in 9 to 11 cycles.
+     - cmloop bench (rows ``cm_loop_settle`` and ``cm_loop_overshoot``).
+   * - 33
+     - vctl starts at 0 V after power-up, where one replica gets only Iref/96 (about 11 nA at
+       ss_cold), so the bias could settle far beyond the ready time.
+     - serious
+     - Not seen. The function bench gives ready times of 2.25, 3.60 and 3.60 us (tt, ss_cold,
+       ff_hot) after the 1 us ramp, against 2.98, 4.05 and 3.70 us before the change, because
+       the loop leaves the starved end within a few amplifications.
+     - Function bench (``ready_us``).
+   * - 34
+     - The balance current rises from 0.58 to 1.52 Iref and spends the power margin. Shares of
+       about Iref/200 with a tail of 1.15 Iref would keep the balance point.
+     - serious
+     - Kept as it is. The power row is at tt (166 uW against 300 uW). Copies that kept the replica
+       density at balance reached only 96 and 87 mV at ss_cold, because the strong side of the
+       steering can never exceed twice the balance current. The gain steps were read again at
+       every corner: 3.3 to 4.0 dB at tt, 3.5 to 4.0 dB at ss_cold and 3.1 to 3.6 dB at ff_hot.
+     - Gain bench (rows ``power``, ``gain_step_min`` and ``gain_step_max``).
+   * - 35
+     - The bench switch on vctl can wind up the integrator during the hold, the start at ff_hot
+       is only 9 mV beyond 100 mV, and a loop that rings could be counted short.
+     - minor
+     - The only node that integrates is vctl itself, which the bench holds, and the two hold
+       nodes are written again in every cycle, so nothing winds up during the hold. The count runs to the last amplification
+       outside 5 mV, not the first inside. A start short of 100 mV gives no settling figures, so
+       both loop rows fail.
+     - Tests of ``benches/sampled.py``: ``test_cmloop_counts_from_the_last_cycle_100_mv_off``,
+       ``test_cmloop_small_start_gives_no_settling_figures``.

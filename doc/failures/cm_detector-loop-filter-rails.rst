@@ -54,10 +54,21 @@ Attempts
   wider steering with the first-cut integrator alone (it settled only because the integrator's
   turn-on step happened to balance the output common-mode error, which grew to 58 mV at ff_hot).
 
+  4. The cmloop bench holds vctl at 0 V through a bench switch for six cycles before it lets the
+     loop go, so the replicas and vbn and vbp settle to the held vctl first. The midpoint then
+     sat 70, 54 and 84 mV below vdd/2 at tt, ss_cold and ff_hot (schematic, with the push-pull
+     bias drive), still short of 100 mV.
+  5. Copies with smaller fixed shares and a larger tail, read after six held cycles at vctl =
+     0 V (tt and ss_cold, schematic). Shares of Iref/24 with a tail of 1.5 Iref gave 96 and 75 mV,
+     Iref/48 with 2 Iref gave 117 and 94 mV, and Iref/48 with 3 Iref gave 126 and 108 mV. Copies
+     that kept the replica current density at balance by widening the replicas reached only 96
+     and 87 mV at ss_cold, because the strong side of the steering can never exceed twice the
+     balance current.
+
 Fix
-  Partly fixed. The loop works across cycles, but it settles where the output common mode at the
-  end of amplification equals vcm, which leaves the midpoint 35 to 67 mV below vdd/2, and its
-  range cannot set a 100 mV start. Both loop rows stay in ``signoff/pending`` with these figures.
-  Centring the midpoint needs the remaining gate step fixed at its cause (see *Gates step down
-  when phi1 falls*), and a 100 mV start needs an actuator with more range than the replica
-  currents give in weak inversion.
+  Shares of Iref/96 and a tail of 3 Iref. Held at vctl = 0 V, the midpoint starts 132, 117 and
+  109 mV below vdd/2, and with the detector change of *Detector nulls the change, not the level*
+  the loop settles within 5 mV in 9 to 11 cycles. The replica current at balance rises from 0.58
+  to 1.52 Iref, which makes the core stronger: supply power at maximum gain 166 uW at tt instead
+  of 136 uW, and maximum gain 19.9 dB at tt and 18.7 dB at ss_cold instead of 19.0 and 16.3 dB
+  (gain bench, schematic, before the detector change).
