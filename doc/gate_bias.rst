@@ -387,6 +387,56 @@ the 2.6 pC of a rail-to-rail step at ff_hot.
 The run took 276 s at tt, 345 s at ss_cold and 288 s at ff_hot of wall
 time, with the three corners running at once.
 
+Whole-circuit steps
+~~~~~~~~~~~~~~~~~~~
+
+``make input-cm-step`` runs ``runs/input_cm_step.sp`` on the whole circuit at
+ss_cold and ff_hot (schematic, with the steering of 3 Iref and the sense
+release at phi1e). The input holds +15 mV differential at maximum gain, and
+its common mode moves between 15 mV and 15 mV below the rail: up and down
+between two amplified samples, then up and down again with six idle cycles
+(trk low) before the next sample. The table gives the error of the first
+sample after each step against the settled samples five to nine cycles
+later, and how far vbn and vbp are from their settled values when that
+sample's gates are released at the fall of phi1e.
+
+.. list-table:: Rail-to-rail input steps (runs/input_cm_step.sp, schematic)
+   :header-rows: 1
+
+   * - Step
+     - ss_cold sample error (%)
+     - ss_cold vbn / vbp (mV)
+     - ff_hot sample error (%)
+     - ff_hot vbn / vbp (mV)
+   * - up, next sample
+     - 3.08
+     - 54.5 / 14.1
+     - 6.17
+     - 81.9 / 127.9
+   * - down, next sample
+     - 22.95
+     - 172.5 / 102.2
+     - 0.50
+     - 12.8 / 15.5
+   * - up, after 6 idle cycles
+     - 2.13
+     - 17.5 / 8.6
+     - 0.90
+     - 25.9 / 10.6
+   * - down, after 6 idle cycles
+     - 0.48
+     - 17.7 / 10.0
+     - 0.10
+     - 24.1 / 11.3
+
+A rail-to-rail step between two samples corrupts the next sample by up to
+23%, so you must not change the input common mode by more than the small
+steps of the table above between two amplified samples. Six idle cycles
+are not enough after a rail-to-rail step either: the first sample is still
+2.1% off at ss_cold and 0.9% off at ff_hot, and the bias nodes are still
+10 to 26 mV from their settled values. The idle count that brings a
+rail-to-rail step within 0.5% has not been found yet.
+
 Drive currents
 ~~~~~~~~~~~~~~
 
