@@ -159,10 +159,12 @@ a review of the changes to the plan that it led to. They continue the table abov
      - fatal
      - vbn and vbp are driven by a push-pull stage from unloaded replicas, 5 to 8 uA of quiescent
        current per node. After a rail-to-rail step both are back within 1 mV after at most 6 idle
-       cycles, and no step of 10 mV or more settles within its own phi1e. The whole-circuit step
-       run between two amplified samples is not built yet.
-     - ``make bias-cm-step`` (``runs/bias_cm_step.sp``), recorded in *Gate bias*; the
-       whole-circuit run is listed in ``signoff/pending``.
+       cycles, and no step of 10 mV or more settles within its own phi1e. On the whole circuit
+       a rail-to-rail step between two samples leaves the next sample up to 23% off at ss_cold,
+       and after six idle cycles still 2.1% off, so the idle count for such a step is not found
+       yet.
+     - ``make bias-cm-step`` (``runs/bias_cm_step.sp``) and ``make input-cm-step``
+       (``runs/input_cm_step.sp``), recorded in *Gate bias*.
    * - 18
      - The source nodes droop further with every idle cycle, so the first sample after an idle
        run would depend on its length.
@@ -171,8 +173,10 @@ a review of the changes to the plan that it led to. They continue the table abov
        phi2, not while phi1e is still high as the plan asked, because the source nodes droop at
        about 0.4 V/ns once released and the phase generator has no earlier edge to end on. The
        gates see about 1 mV from it.
-     - The track bench (row ``track_idle_gain``, at most 0.5 dB): at tt the first sample after
-       idle runs of 10, 10 and 40 cycles was within 0.03 dB of the settled ones (schematic).
+     - The track bench (row ``track_idle_gain``, at most 0.5 dB), and ``make track-idle-gain``
+       (``runs/track_idle_gain.sp``, recorded in *Track request*): at ss_cold every setting
+       amplified once in 11 or once in 101 cycles stays within 0.08 dB of its gain with trk high
+       (schematic).
    * - 19
      - The CPU budget did not close.
      - serious
