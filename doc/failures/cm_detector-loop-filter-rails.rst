@@ -72,3 +72,7 @@ Fix
   to 1.52 Iref, which makes the core stronger: supply power at maximum gain 166 uW at tt instead
   of 136 uW, and maximum gain 19.9 dB at tt and 18.7 dB at ss_cold instead of 19.0 and 16.3 dB
   (gain bench, schematic, before the detector change).
+
+  On the extracted core the held start is 108.7, 96.6 and 87.6 mV (tt, ss_cold, ff_hot), so the
+  loop rows are met at tt only and stay in ``signoff/pending``. The drawn core's extra wiring on
+  the gate nodes takes about 20 mV of the range at ss_cold and ff_hot.
