@@ -61,6 +61,11 @@ corner on the schematic, run outside sign-off with the committed netlists.
      - 0.268
      - 0.263
 
+In the clean-clone sign-off run on the extracted core, held at 0 V the midpoint starts 108.7 mV
+(tt), 96.6 mV (ss_cold) and 87.6 mV (ff_hot) from vdd/2. At tt the loop settles in 10 cycles with
+11% overshoot; the other two corners give no settling figures, so both loop rows stay in
+``signoff/pending``. The output common mode ends 4.0, 17.8 and 3.2 mV from vcm.
+
 With the steering pair's gates swapped (the planted fault ``steering_sign_inverted``) the loop
 pins vctl near 0 V, and the output common mode ends 61 mV (tt) and 49 mV (ss_cold) from vcm.
 

@@ -74,5 +74,6 @@ Fix
   (gain bench, schematic, before the detector change).
 
   On the extracted core the held start is 108.7, 96.6 and 87.6 mV (tt, ss_cold, ff_hot), so the
-  loop rows are met at tt only and stay in ``signoff/pending``. The drawn core's extra wiring on
-  the gate nodes takes about 20 mV of the range at ss_cold and ff_hot.
+  loop rows are met at tt only and stay in ``signoff/pending``. The extracted core gives about
+  20 mV less range than the schematic at ss_cold and ff_hot. The inner nodes of that difference
+  have not been read yet.
