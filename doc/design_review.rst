@@ -129,10 +129,11 @@ a review of the changes to the plan that it led to. They continue the table abov
    * - 13
      - The psrr and se_psrr operating points converge only through the transient fallback.
      - minor
-     - Partly fixed. Every bench but function and startup sets the phase generator's nodeset,
-       and most runs converge by gmin stepping. Five of the eight psrr samples at tt and both
-       se_psrr runs still fall back to the transient operating point.
-     - The run logs of ``signoff run``; listed in ``signoff/pending``.
+     - Every bench but function and startup sets the phase generator's nodeset. In the
+       clean-clone run of commit d4b6299 every psrr, psrr10, gain, track and cmloop run converged
+       by gmin stepping and the se_psrr run by source stepping, none fell back to the transient
+       operating point, and signoff printed no note on it. The function bench starts with uic.
+     - The run logs of ``signoff run``.
    * - 14
      - 2.8 CPU-seconds per cycle and 237 CPU-minutes for the sign-off.
      - serious

@@ -38,65 +38,66 @@ specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ff_hot: 1.32 V, 85 C). A
 corner at which the specification does not hold the row. Every unmet row stands in
 `signoff/pending` with its reason.
 
-Run: `signoff run signoff/godfia.toml` on the working tree at commit bac579d. It ended
-`SIGNOFF FAIL` for two reasons that later commits address. At ss_cold the amplifier was ready
-4.05 us after the ramp, 0.05 us after the function record started, so the function bench
-refused that record; the record now starts at cycle 210. The planted start-up fault made the
-startup bench stop with an error instead of failing its row; a start that never reaches 90% is
-now given the length of the run. PSRR rows give the worst of eight fixed-seed mismatch samples.
+Run: `.ci/run` on a clean clone of commit d4b6299 with an empty HOME. Its sign-off of
+`signoff/godfia.toml` ended SIGNOFF FAIL on the two loop rows only, which the next commit puts back in
+`signoff/pending` with these figures; every other failing row was already pending. PSRR rows give
+the worst of eight fixed-seed mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Maximum-setting gain (gain4) | at least 15 dB | 18.58 dB | 16.50 dB | 19.40 dB | met |
-| Gain, settings 0 to 3 | | 2.84, 7.36, 11.31, 14.99 dB | -2.26, 3.63, 8.42, 12.59 dB | 4.42, 8.56, 12.35, 15.91 dB | monotonic |
-| Smallest gain step | at least 2.5 dB | 3.59 dB | 3.91 dB | 3.49 dB | met |
-| Largest gain step | at most 6.5 dB | 4.52 dB | 5.88 dB | 4.14 dB | met |
-| Differential PSRR, 1 MHz ripple | at least 42 dB | 57.1 dB | 48.8 dB | 61.2 dB | met |
-| Single-ended rejection advantage over the peer | at least 20 dB | 17.5 dB | | | pending |
-| Peer current over amplifier current | 0.9 to 1.1 | 0.980 | | | met |
-| Power at 40 MHz, maximum gain | at most 300 uW | 139.2 uW | | | met |
-| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 71.2 dB | not read | 73.9 dB | see below |
-| Output common-mode error | at most 60 mV | 8.8 mV | not read | 0.2 mV | see below |
-| Ready time after a 1 us supply ramp | | 2.98 us | 4.05 us | 3.70 us | printed |
-| Loop settling from 100 mV, overshoot | 60 cycles, 25% | no record | no record | no record | pending |
-| Gate-bias start-up | at most 5 us | 0.106 us | 0.174 us | 0.068 us | met |
+| Maximum-setting gain (gain4) | at least 15 dB | 20.85 dB | 20.43 dB | 20.94 dB | met |
+| Smallest gain step | at least 2.5 dB | 3.03 dB | 3.24 dB | 2.98 dB | met |
+| Largest gain step | at most 6.5 dB | 3.27 dB | 3.68 dB | 3.25 dB | met |
+| Differential PSRR, 1 MHz ripple | at least 42 dB | 61.3 dB | 51.1 dB | 65.0 dB | met |
+| Single-ended rejection advantage over the peer | at least 20 dB | 18.96 dB | | | pending |
+| Peer current over amplifier current | 0.9 to 1.1 | 1.000 | | | met |
+| Power at 40 MHz, maximum gain | at most 300 uW | 195.2 uW | | | met |
+| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 72.2 dB | 67.5 dB | 73.7 dB | met |
+| Output common-mode error | at most 60 mV | 4.3 mV | 17.7 mV | 3.4 mV | met |
+| Loop settling from 100 mV | at most 60 cycles | 10 | no record | no record | pending |
+| Loop overshoot | at most 25% | 11.0% | no record | no record | pending |
+| Loop residual output common mode (own row) | at most 30 mV | 4.0 mV | 17.8 mV | 3.2 mV | met |
+| Gate-bias start-up | at most 5 us | 0.177 us | 0.294 us | 0.117 us | met |
 | Track request: phases against trk | 0 errors | 0 | 0 | 0 | met |
-| Track request: first sample after idle runs | at most 0.5 dB | 0.02 dB | 0.41 dB | 0.03 dB | met |
-| Gate common-mode step at the fall of phi1 | at most 10 mV | 26.8 mV | 33.4 mV | 20.8 mV | pending |
-| Memory of the previous sample, 30 mV step | at most 0.5% | 0.82% | 1.55% | 0.11% | pending |
-| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 63.1 dB | 62.6 dB | 69.2 dB | met |
-| Maximum gain at tt (stretch) | at least 18 dB | 18.58 dB | | | met |
-| Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.37 dB | 21.33 dB | 19.60 dB | met |
+| Track request: first sample after idle runs | at most 0.5 dB | 0.006 dB | 0.050 dB | 0.004 dB | met |
+| Gate common-mode step at the fall of phi1 | at most 10 mV | 27.4 mV | 6.1 mV | 26.8 mV | pending |
+| Memory of the previous sample, 30 mV step | at most 0.5% | 0.21% | 1.13% | 0.09% | pending |
+| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.3 dB | 56.6 dB | 63.7 dB | met |
+| Maximum gain at tt (stretch) | at least 18 dB | 20.85 dB | | | met |
+| Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.80 dB | 21.90 dB | 19.92 dB | met |
 | Noise, THD, model agreement, logic, flow | | | | | not built, pending |
 
-The function figure is the SNDR of a transient, in which ngspice devices make no noise, so it
-holds distortion, settling and numerical error only. The SNDR including noise will come from the
-model, which is not built yet. The function bench ramps the supply in 1 us, prints the ready time
-(the bias nodes and vcm within 1 mV of their final values, then 30 amplifications), and reads
-its record in cycles 200 to 239 only if the amplifier is ready by then.
+The core-alone gains come from the sign-off of the redrawn core (8 fingers per device) before the
+loop change. The function figure is the SNDR of a transient, in which ngspice devices make no
+noise, so it holds distortion, settling and numerical error only. The SNDR including noise will
+come from the model, which is not built yet. The function bench ramps the supply in 1 us and
+reads its record in cycles 210 to 249 only if the amplifier is ready by then (the bias nodes and
+vcm within 1 mV of their final values, then 30 amplifications).
 
-The common-mode loop now brings the reservoir midpoint to within 6, 16 and 23 mV of vdd/2 (tt,
-ss_cold, ff_hot), but the cmloop bench, which starts the loop filter at 0 V, sees the midpoint
-start only 9 to 38 mV from vdd/2 and refuses the record, so both loop rows stay pending.
+The common-mode loop nulls the output common mode against vcm at the end of amplification. Held
+at the bottom of its range, it starts the reservoir midpoint 108.7 mV from vdd/2 at tt but only
+96.6 and 87.6 mV at ss_cold and ff_hot on the extracted core, so the two loop rows have a record
+at tt only (see *Common-mode loop* in `doc/cm_loop.rst`).
 
 CPU time of each bench in that run, as wall time per run with eight runs in parallel on 8 cores.
-The whole run took 65 minutes. The aim of 20 minutes on 8 cores is not met: the extracted
-core, the bootstrapped SAR network and the new blocks made every cycle about twice as slow as
-on the first circuit. A looser reltol of 1e-3 was tried on a copy of the function bench at tt
-and moved its SNDR from 67.2 to 62.7 dB, more than a tenth of the margin, so it was not used.
+The sign-off of `signoff/godfia.toml` took 43 minutes of the run, against the aim of 20 minutes
+for the whole CI. The benches now solve with KLU and a 0.25 ns print step, which a paired check
+on the schematic showed moves no figure by more than a tenth of its margin, and the redrawn core
+extracts 72 transistors instead of 168. A looser reltol of 1e-3 moved the function SNDR by 4.5 dB
+and is not used.
 
 | Bench | Runs | Cycles per run | Longest run | All runs | Seconds per cycle |
 |---|---|---|---|---|---|
-| gain | 3 | 64 | 426 s | 1254 s | 6.7 |
-| psrr | 24 | 80 | 679 s | 14532 s | 8.5 |
-| psrr10 | 3 | 80 | 543 s | 1589 s | 6.8 |
-| se_psrr | 1 | 123 | 1055 s | 1055 s | 8.6 |
-| function | 3 | 241 | about 1600 s | about 4700 s | 6.6 |
-| cmloop | 3 | 80 | 549 s | 1623 s | 6.9 |
-| track | 3 | 106 | 630 s | about 1900 s | 5.9 |
-| startup | 3 | | 6 s | 15 s | |
+| gain | 3 | 64 | 327 s | 940 s | 5.1 |
+| psrr | 24 | 80 | 440 s | 9642 s | 5.5 |
+| psrr10 | 3 | 80 | 415 s | 1188 s | 5.2 |
+| se_psrr | 1 | 123 | 734 s | 734 s | 6.0 |
+| function | 3 | 241 | 1106 s | 3264 s | 4.6 |
+| cmloop | 3 | 80 | 397 s | 1164 s | 5.0 |
+| track | 3 | 106 | 420 s | 1204 s | 4.0 |
+| startup | 3 | | 7 s | 17 s | |
 
-The function and track times are read from the run folders' times and are approximate.
+The times are read from the run folders' file times and are approximate.
 
 ## Layout of the core
 
