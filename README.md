@@ -77,7 +77,7 @@ vcm within 1 mV of their final values, then 30 amplifications).
 The common-mode loop nulls the output common mode against vcm at the end of amplification. Held
 at the bottom of its range, it starts the reservoir midpoint 108.7 mV from vdd/2 at tt but only
 96.6 and 87.6 mV at ss_cold and ff_hot on the extracted core, so the two loop rows have a record
-at tt only (see *Common-mode loop* in `doc/cm_loop.rst`).
+at tt only (see *Common-mode loop*).
 
 CPU time of each bench in that run, as wall time per run with eight runs in parallel on 8 cores.
 The sign-off of `signoff/godfia.toml` took 43 minutes of the run, against the aim of 20 minutes
