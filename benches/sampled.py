@@ -206,13 +206,14 @@ def bench_cm_step(columns):
     gates are released for that sample, in mV."""
     figures = {}
     for name, (first, settled) in CM_STEPS.items():
-        out = held_output(columns, np.concatenate(([first], settled)))
+        cycles = np.concatenate(([first], settled))
+        out = held_output(columns, cycles)
         reference = np.median(out[1:])
         if reference <= 0:
             raise MeasureError(f"no output from the held level after the {name} step")
         figures[f"{name}_error_pct"] = abs(out[0] - reference) / reference * 100
         for node in ("vbn", "vbp"):
-            bias = sample(columns, f"v(xdut.{node})", np.concatenate(([first], settled)), READ_BIAS)
+            bias = sample(columns, f"v(xdut.{node})", cycles, READ_BIAS)
             figures[f"{name}_{node}_mv"] = abs(bias[0] - np.median(bias[1:])) * 1e3
     return figures
 
@@ -246,12 +247,10 @@ def bench_function(columns):
         raise MeasureError(f"the amplifier is ready only {ready * 1e6:.3g} us after the ramp, "
                            f"after the record starts at cycle {cycles[0]}")
     out = differential(columns, cycles + 1, READ_OUT, "v(sarp)", "v(sarn)")
-    common = (sample(columns, "v(sarp)", cycles + 1, READ_OUT)
-              + sample(columns, "v(sarn)", cycles + 1, READ_OUT)) / 2
-    reset = sample(columns, "v(vcm)", cycles + 1, READ_OUT)
+    common_error = output_common_error(columns, cycles)
     return {
         "sndr_db": sndr_db(out, 1),
-        "ocm_error_mv": float(np.max(np.abs(common - reset))) * 1e3,
+        "ocm_error_mv": float(np.max(np.abs(common_error))) * 1e3,
         "ready_us": ready * 1e6,
     }
 
@@ -261,6 +260,14 @@ def level_cycles(first):
     that follows it."""
     high = np.arange(first + HOLD_CYCLES - HOLD_READS, first + HOLD_CYCLES)
     return high, high + HOLD_CYCLES
+
+
+def output_common_error(columns, cycles):
+    """Common mode of the samples taken in the given cycles against vcm, read in the hold window
+    of the next cycle."""
+    cycles = np.asarray(cycles) + 1
+    common = (sample(columns, "v(sarp)", cycles, READ_OUT) + sample(columns, "v(sarn)", cycles, READ_OUT)) / 2
+    return common - sample(columns, "v(vcm)", cycles, READ_OUT)
 
 
 def held_output(columns, cycles):
@@ -416,9 +423,7 @@ def bench_cmloop(columns):
                 + sample(columns, "v(xdut.cbot)", cycles, READ_MID)) / 2
     offset = midpoint - sample(columns, "v(vdd)", cycles, READ_MID) / 2
     final = np.mean(midpoint[-10:])
-    tail = cycles[-10:] + 1
-    common = (sample(columns, "v(sarp)", tail, READ_OUT) + sample(columns, "v(sarn)", tail, READ_OUT)) / 2
-    residual = np.mean(common - sample(columns, "v(vcm)", tail, READ_OUT))
+    residual = np.mean(output_common_error(columns, cycles[-10:]))
     print(f"sampled: midpoint starts {offset[0] * 1e3:.1f} mV and ends "
           f"{np.mean(offset[-10:]) * 1e3:.1f} mV from vdd/2", file=sys.stderr)
     figures = {
