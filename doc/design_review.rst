@@ -356,3 +356,91 @@ hand. Each case was then checked against whole-circuit runs on the schematic.
        both loop rows fail.
      - Tests of ``benches/sampled.py``: ``test_cmloop_counts_from_the_last_cycle_100_mv_off``,
        ``test_cmloop_small_start_gives_no_settling_figures``.
+
+Review of the drawn core
+------------------------
+
+The landed design with its extracted core was read again with a clean-clone run and with the
+function bench at ss_cold re-run with its inner nodes saved. Rows 36 to 38 are the three
+findings of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Run or test that covers it
+   * - 36
+     - The clean-clone run took 311 CPU-minutes. A machine with two cores would need about 155
+       minutes, more than the 120 minutes in which a run must finish.
+     - fatal for landing
+     - The psrr record is 57 cycles instead of 80 (ripple record first, held levels after it),
+       the psrr10 record 37 instead of 80 (five periods of 10 MHz in 20 cycles) and the track
+       record 84 instead of 106, every bench starts from a defined state, and ``.ci/run``
+       prints its CPU time. A looser step control failed its paired check (see the README),
+       so the budget of 150 CPU-minutes is not met on this machine.
+     - ``.ci/run`` (its last line); the CPU table in the README.
+   * - 37
+     - Single-ended rejection 18.96 dB against 20 dB. vcm passes 0.12 of a 1 MHz ripple
+       through its 253 kHz filter, and a larger divider would raise the switch-charge sag.
+     - serious
+     - vcm comes from a buffer whose input is the filtered, unloaded divider (reviewed below,
+       rows 39 to 41). vcm carries 0.021 of a 1 MHz ripple at every corner.
+     - se_psrr at tt (row ``se_rejection_advantage``); function ready time at every corner.
+   * - 38
+     - The first sample after a 30 mV step is 1.13% off at ss_cold. Input-plate settling
+       cannot carry a sample by itself, because phase 2 shorts the plates.
+     - serious
+     - Found in the step run: after phi2 falls the outputs run on without the SAR load, and
+       they and the output and gate resets couple into the plates while they track, which
+       the track path cannot settle at ss_cold. Two attempts did not meet the row without a
+       larger gate step. See the note *The input plates carry the previous sample*.
+     - Gain bench (row ``sample_memory``), pending.
+
+Review of the vcm buffer
+------------------------
+
+The change of row 37 was reviewed before it was committed by one reviewer who had only the
+requirements and the changed plan, and who rebuilt the buffer with its own finger counts and an
+ideal reference. Its headroom, stability and ripple cases held: at ss_cold the tail keeps 0.30 V
+and the input pair 0.38 V, the loop crosses unity near 0.45 MHz with about 94 degrees of phase
+margin at every corner, and the tap carries at most 0.008 of the ripple.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Run or test that covers it
+   * - 39
+     - MOS capacitors on the divider node ``half`` leak about 74 nA each at 0.66 V and 85 C.
+       Through 60 kohm that drifts twice the tap by 12 mV after the precharge ends, with a time
+       constant of about 2 us, so at ff_hot vcm would settle after the function record starts.
+     - serious
+     - Fixed. ``half`` has 25 pF of cap_cmim instead, and MOS capacitors stay on ``tap``
+       (0.33 V at most) and on the buffer-driven vcm. In the gate_bias power-up run out to
+       16 us, vcm is within 1 mV of its final value 3.36, 3.74 and 3.40 us after the ramp
+       starts (tt, ss_cold, ff_hot).
+     - Function bench ready time at every corner.
+   * - 40
+     - With a loop gain of about 20 dB, the mirror balance and the switch load leave vcm 30 to
+       50 mV from twice the tap in the reviewer's rebuild. If the loop's reference were the tap,
+       its target and the output reset level would differ by that much.
+     - minor
+     - Does not hold for the loop: the detector compares the outputs with vcm itself, and the
+       tap only biases the steering pair of an integrating loop. In the block's own netlist vcm
+       sits +5, -8 and +15 mV from vdd/2 with 1 uA of load.
+     - Function bench (row ``output_cm_error``); cmloop bench (row ``cm_loop_residual``).
+   * - 41
+     - The plan counted 10.5 uA for the buffer. The tail of 2 Iref, the mirror branch and the
+       x4 output draw about 21 uA, so the block costs about 20 uW more, not 7 uW.
+     - minor
+     - The budget is corrected in the gate-bias page. The power row (300 uW at tt) is run on the
+       whole circuit.
+     - Gain bench (row ``power``).
