@@ -66,6 +66,26 @@ In the clean-clone sign-off run on the extracted core, held at 0 V the midpoint 
 11% overshoot; the other two corners give no settling figures, so both loop rows stay in
 ``signoff/pending``. The output common mode ends 4.0, 17.8 and 3.2 mV from vcm.
 
+Why the extracted core starts closer to vdd/2
+---------------------------------------------
+
+The cmloop bench was run at ss_cold on both netlists of the core, in copies that also saved vbn,
+vbp and the inverter source nodes (the other blocks as schematics in both). In the held cycles 3
+to 6 the two runs have the same bias to within 0.1 mV: vbn 330 mV and vbp 508.7 mV, so the
+steering reaches the replicas alike. The difference is in the reservoir. At the end of
+amplification the top plate has fallen 171 mV on the schematic but 150 mV on the extracted core,
+and the bottom plate ends at -65 mV against -44 mV. Both plates end 21 mV higher, so the midpoint
+is 117.5 mV below vdd/2 on the schematic and 96.6 mV on the extracted core.
+
+The extracted core draws each inverter as separate fingers with dummies, and the dummies carry
+the shared source diffusion (27 um2 and 217 um of perimeter on the pmos source node, 14 um2 and
+113 um on the nmos one), with 16 and 9 fF of wiring on those nodes and about 10 fF from each
+reservoir plate to the rails. The floating reservoir moves its common mode only against such
+capacitance to the rails, so the extra capacitance holds the midpoint nearer vdd/2 for the same
+bias, and the loop's authority at the bottom of its range falls by about a sixth. This reading
+comes from the saved nodes above. A run that adds only the source-node capacitance to the
+schematic, which would confirm it, was not made.
+
 With the steering pair's gates swapped (the planted fault ``steering_sign_inverted``) the loop
 pins vctl near 0 V, and the output common mode ends 61 mV (tt) and 49 mV (ss_cold) from vcm.
 
