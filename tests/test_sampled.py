@@ -139,9 +139,9 @@ def test_garbled_file_fails():
 
 
 def test_function_reads_the_settled_record(tmp_path):
-    cycles = 252
+    cycles = sampled.FUNCTION_RECORD[-1] + 3
     index = np.arange(cycles)
-    position = index - 211
+    position = index - (sampled.FUNCTION_RECORD[0] + 1)
     settled = position >= 0
     tone = 0.1 * np.sin(2 * np.pi * position / 40) + 0.001 * np.sin(2 * np.pi * 3 * position / 40)
     difference = np.where(settled, tone, 0.5 * (-1.0) ** index)

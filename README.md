@@ -71,7 +71,7 @@ The core-alone gains come from the sign-off of the redrawn core (8 fingers per d
 loop change. The function figure is the SNDR of a transient, in which ngspice devices make no
 noise, so it holds distortion, settling and numerical error only. The SNDR including noise will
 come from the model, which is not built yet. The function bench ramps the supply in 1 us and
-reads its record in cycles 210 to 249 only if the amplifier is ready by then (the bias nodes and
+reads its record in cycles 195 to 234 only if the amplifier is ready by then (the bias nodes and
 vcm within 1 mV of their final values, then 30 amplifications).
 
 The common-mode loop nulls the output common mode against vcm at the end of amplification. Held
