@@ -7,10 +7,13 @@ Symptom
   least 20 dB.
 
 Cause
-  Not yet confirmed. The outputs are reset to vcm every cycle, and vcm follows vdd/2 through a
-  filter whose corner is 253 kHz at tt, so 1 MHz ripple is attenuated only about four times on
-  vcm and reaches both outputs alike.
+  vcm. The outputs are reset to vcm every cycle, and vcm followed vdd/2 through a filter whose
+  corner was 253 kHz at tt, so it passed 0.12 of a 1 MHz ripple to both outputs. The extracted
+  core then gave 18.96 dB, close to the 18.2 dB that this path alone predicts.
 
 Fix
-  Open. The next step is a lower vcm corner, then the same bench. The row stays in
-  ``signoff/pending``.
+  vcm comes from a buffer whose input is the unloaded divider behind a two-node filter, with
+  47 pF of MOS capacitance on vcm itself (see *Gate bias*, vcm buffer). vcm now carries 0.021 of
+  a 1 MHz ripple at every corner (AC run of the block alone, schematic), and a copy of the
+  se_psrr deck at tt on the extracted core gave an advantage of 27.96 dB, with a peer current
+  ratio of 1.015.
