@@ -30,9 +30,11 @@ vhold vctl_s 0 {vctl_start}
 vrelease release 0 pwl(0 1 152n 1 152.1n 0)
 shold vctl_s xdut.vctl release 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
+.ic v(xdut.xdet.hold)=0 v(xdut.xdet.hold2)=0
 
-* defined start, with the loop filter at the held level
-.include $ROOT/benches/start.spice
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .control

@@ -36,9 +36,9 @@ rtrk trk_s trk 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
-* defined start
-.param vctl_start={0.22*vdd}
-.include $ROOT/benches/start.spice
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .control

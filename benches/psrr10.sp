@@ -8,14 +8,14 @@
 .include $ROOT/circuits/godfia.spice
 .include $ROOT/benches/sar_load.spice
 
-* ripple from cycle 3, recorded over cycles 6 to 25
+* ripple from cycle 37, recorded over cycles 40 to 79
 .param vin_amp=0 vin_f=1meg vin_stop=1 vin_cm={vdd/2}
-.param rip_amp=20m rip_f=10meg rip_start=80n vdd_start={vdd} t_ramp=1n
+.param rip_amp=20m rip_f=10meg rip_start=0.93u vdd_start={vdd} t_ramp=1n
 .include $ROOT/benches/harness.spice
 
-* held input after the ripple record, +10 mV in cycles 26 to 30 and -10 mV in cycles 31 to 35
+* held input, +10 mV in cycles 27 to 31 and -10 mV in cycles 32 to 36
 * Each level changes 18 ns into the cycle before, so every sample of a level sees it whole.
-vheld vin_held 0 pwl(0 0 643n 0 643.1n 10m 768n 10m 768.1n -10m 893n -10m 893.1n 0)
+vheld vin_held 0 pwl(0 0 668n 0 668.1n 10m 793n 10m 793.1n -10m 918n -10m 918.1n 0)
 
 * maximum gain
 vg g_s 0 {vdd}
@@ -27,14 +27,14 @@ rtrk g_s trk 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
-* defined start
-.param vctl_start={0.22*vdd}
-.include $ROOT/benches/start.spice
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vdd) v(inp) v(inn)
-tran 0.25n 930n
+tran 0.25n 2.005u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(inp) v(inn) v(vdd)

@@ -20,15 +20,12 @@ HOLD_READS = 2
 GAIN_STEP = 30e-3         # differential input step from the high level to the low one
 PSRR_STEP = 20e-3
 HELD_TOLERANCE = 0.1
-PSRR_HOLD = 46            # first cycle of the high level in the psrr record, after the ripple
-PSRR10_HOLD = 26          # the same in the psrr10 record
+PSRR_HOLD = 27            # first cycle of the high level in the psrr and psrr10 records
 GAIN_HOLD = 13            # first cycle of the high level of setting 0 in the gain record
 SETTING_CYCLES = 10       # cycles of each setting in the gain record
 
-# supply ripple, whole periods: one of 1 MHz, five of 10 MHz
-RIPPLE_RECORD = np.arange(6, 46)
-RIPPLE10_RECORD = np.arange(6, 26)
-RIPPLE10_BIN = 5
+# supply ripple, whole periods in a 40-cycle record
+RIPPLE_RECORD = np.arange(40, 80)
 RIPPLE = 20e-3
 RIPPLE_TOLERANCE = 0.1
 RIPPLE_SHARE = 0.99
@@ -45,7 +42,7 @@ TONE_TOLERANCE = 0.1
 READY_TOLERANCE = 1e-3
 READY_AMPLIFICATIONS = 30
 READY_NODES = ("v(xdut.vbn)", "v(xdut.vbp)", "v(vcm)")
-FUNCTION_RECORD = np.arange(195, 235)
+FUNCTION_RECORD = np.arange(210, 250)
 
 # idle-gain run: trk high, then one amplification in 11 cycles, then one in 101
 IDLE_HOLD = 13               # first cycle of the high level while trk is high
@@ -368,9 +365,9 @@ def bench_gain(columns):
     return figures
 
 
-def supply_rejection(columns, ripple_bin, record, hold):
-    gain = held_gain(columns, hold, PSRR_STEP)
-    supply_gain = ripple_gain(columns, ripple_bin, "v(sarp)", "v(sarn)", record)
+def supply_rejection(columns, ripple_bin):
+    gain = held_gain(columns, PSRR_HOLD, PSRR_STEP)
+    supply_gain = ripple_gain(columns, ripple_bin, "v(sarp)", "v(sarn)")
     return {
         "gain_db": 20 * np.log10(gain),
         "supply_gain_db": 20 * np.log10(supply_gain),
@@ -379,11 +376,11 @@ def supply_rejection(columns, ripple_bin, record, hold):
 
 
 def bench_psrr(columns):
-    return supply_rejection(columns, 1, RIPPLE_RECORD, PSRR_HOLD)
+    return supply_rejection(columns, 1)
 
 
 def bench_psrr10(columns):
-    return supply_rejection(columns, RIPPLE10_BIN, RIPPLE10_RECORD, PSRR10_HOLD)
+    return supply_rejection(columns, 10)
 
 
 def single_ended_rejection(columns, output, sign=None):

@@ -36,9 +36,9 @@ rpinn inn_s peer_inn 500
 xpeer peer_inp peer_inn peer_outp peer_outn vdd_peer 0 peer scale={peer_scale}
 xpsar peer_outp peer_outn peer_sarp peer_sarn smp smpb rst rstb vcm vdd 0 sar_load
 
-* defined start
-.param vctl_start={0.22*vdd}
-.include $ROOT/benches/start.spice
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .control

@@ -23,21 +23,21 @@ rg3 g_s g3 1k
 rg4 g_s g4 1k
 
 * registered track request, changed 1 ns after the rise of phi1
-* High in cycles 0 to 12, 23, 34 to 38 and 79 to 83: idle runs of 10, 10 and 40 cycles.
-vtrk trk_s 0 pwl(0 {vdd} 326n {vdd} 326.1n 0 576n 0 576.1n {vdd} 601n {vdd} 601.1n 0
-+ 851n 0 851.1n {vdd} 976n {vdd} 976.1n 0 1976n 0 1976.1n {vdd})
+* High in cycles 0 to 34, 45, 56 to 60 and 101 to 105: idle runs of 10, 10 and 40 cycles.
+vtrk trk_s 0 pwl(0 {vdd} 876n {vdd} 876.1n 0 1126n 0 1126.1n {vdd} 1151n {vdd} 1151.1n 0
++ 1401n 0 1401.1n {vdd} 1526n {vdd} 1526.1n 0 2526n 0 2526.1n {vdd})
 rtrk trk_s trk 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
-* defined start
-.param vctl_start={0.22*vdd}
-.include $ROOT/benches/start.spice
+* phase generator in its phase 1 state
+.nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
++ v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(trk) v(smp) v(xdut.phi2) v(xdut.vctl) v(vdd)
-tran 0.25n 2.105u
+tran 0.25n 2.655u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(trk) v(smp) v(xdut.phi2) v(xdut.vctl) v(vdd)

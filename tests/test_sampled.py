@@ -139,9 +139,9 @@ def test_garbled_file_fails():
 
 
 def test_function_reads_the_settled_record(tmp_path):
-    cycles = sampled.FUNCTION_RECORD[-1] + 3
+    cycles = 252
     index = np.arange(cycles)
-    position = index - (sampled.FUNCTION_RECORD[0] + 1)
+    position = index - 211
     settled = position >= 0
     tone = 0.1 * np.sin(2 * np.pi * position / 40) + 0.001 * np.sin(2 * np.pi * 3 * position / 40)
     difference = np.where(settled, tone, 0.5 * (-1.0) ** index)
@@ -366,18 +366,18 @@ def test_gain_fails_on_a_halved_input_step(tmp_path):
         sampled.bench_gain(write_samples(tmp_path, vectors, GAIN_CYCLES))
 
 
-# supply rejection: each bench starts the ripple 80 ns in and records it over cycles 6 on (40
-# cycles at 1 MHz, 20 at 10 MHz), then holds the input levels and ends two cycles after them
-PSRR_LAYOUT = {"psrr": (1e6, 46, 57), "psrr10": (10e6, 26, 37)}
-RIPPLE_START = 80e-9
-RECORD_START = 6
+# supply rejection: the benches hold the levels from cycle 27, start the ripple 0.93 us in, record
+# it over cycles 40 to 79 and run 81 cycles
+PSRR_CYCLES = 81
+PSRR_FIRSTS = [27]
+RECORD_START = 40
 
 
-def output_pair(first, cycles, gain, supply_gain, ripple, offset=3e-3, balance=0.5):
+def output_pair(gain, supply_gain, ripple, offset=3e-3, balance=0.5):
     """Outputs for a differential gain and a differential supply gain; balance is the share of
     the differential output that outp carries."""
-    levels = held_levels([first], cycles)
-    amplified = gain * levels + supply_gain * ripple + offset + unsettled([first], cycles)
+    levels = held_levels(PSRR_FIRSTS, PSRR_CYCLES)
+    amplified = gain * levels + supply_gain * ripple + offset + unsettled(PSRR_FIRSTS, PSRR_CYCLES)
     # a start transient just before the record, which the record must leave out
     amplified[RECORD_START - 1] += 0.05
     return {
@@ -386,32 +386,29 @@ def output_pair(first, cycles, gain, supply_gain, ripple, offset=3e-3, balance=0
     }
 
 
-def psrr_record(folder, bench, frequency=None, gain=7.0, supply_gain=4e-3, vdd=None, cycles=None):
-    own_frequency, first, length = PSRR_LAYOUT[bench]
-    vdd = vdd or rail(frequency or own_frequency, start=RIPPLE_START)
-    ripple = rail_by_cycle(vdd, length)
-    vectors = input_vectors(held_levels([first], length))
-    vectors.update(output_pair(first, length, gain, supply_gain, ripple))
+def psrr_record(folder, frequency, gain=7.0, supply_gain=4e-3, vdd=None):
+    vdd = vdd or rail(frequency)
+    ripple = rail_by_cycle(vdd, PSRR_CYCLES)
+    vectors = input_vectors(held_levels(PSRR_FIRSTS, PSRR_CYCLES))
+    vectors.update(output_pair(gain, supply_gain, ripple))
     vectors["v(vdd)"] = vdd
-    return write_samples(folder, vectors, cycles or length)
+    return write_samples(folder, vectors, PSRR_CYCLES)
 
 
-@pytest.mark.parametrize("bench", ["psrr", "psrr10"])
-def test_psrr_known_answer(tmp_path, bench):
-    figures = sampled.BENCHES[bench](psrr_record(tmp_path, bench))
-    # the ripple runs on through the held levels and moves the gain by under 0.01 dB
-    assert figures["gain_db"] == pytest.approx(20 * np.log10(7.0), abs=0.01)
+@pytest.mark.parametrize("bench, frequency", [("psrr", 1e6), ("psrr10", 10e6)])
+def test_psrr_known_answer(tmp_path, bench, frequency):
+    figures = sampled.BENCHES[bench](psrr_record(tmp_path, frequency))
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(7.0), abs=1e-6)
     assert figures["supply_gain_db"] == pytest.approx(20 * np.log10(4e-3), abs=1e-4)
-    assert figures["psrr_diff_db"] == pytest.approx(20 * np.log10(7.0 / 4e-3), abs=0.01)
+    assert figures["psrr_diff_db"] == pytest.approx(20 * np.log10(7.0 / 4e-3), abs=1e-4)
 
 
-@pytest.mark.parametrize("bench, hold", [("psrr", "PSRR_HOLD"), ("psrr10", "PSRR10_HOLD")])
 @pytest.mark.parametrize("shift", [-1, 1])
-def test_psrr_reads_only_the_settled_samples(tmp_path, monkeypatch, bench, hold, shift):
-    columns = psrr_record(tmp_path, bench)
-    monkeypatch.setattr(sampled, hold, getattr(sampled, hold) + shift)
+def test_psrr_reads_only_the_settled_samples(tmp_path, monkeypatch, shift):
+    columns = psrr_record(tmp_path, 1e6)
+    monkeypatch.setattr(sampled, "PSRR_HOLD", sampled.PSRR_HOLD + shift)
     try:
-        figures = sampled.BENCHES[bench](columns)
+        figures = sampled.bench_psrr(columns)
     except sampled.MeasureError:
         return
     assert abs(figures["gain_db"] - 20 * np.log10(7.0)) > 0.1
@@ -421,46 +418,48 @@ def test_psrr_reads_only_the_settled_samples(tmp_path, monkeypatch, bench, hold,
 def test_psrr_fails_on_the_other_ripple(tmp_path, bench, frequency):
     # each bench finds no ripple in its bin when the rail carries the other bench's ripple
     with pytest.raises(sampled.MeasureError):
-        sampled.BENCHES[bench](psrr_record(tmp_path, bench, frequency))
+        sampled.BENCHES[bench](psrr_record(tmp_path, frequency))
 
 
 def test_psrr_fails_without_ripple(tmp_path):
     with pytest.raises(sampled.MeasureError):
-        sampled.bench_psrr(psrr_record(tmp_path, "psrr", vdd=rail(1e6, amplitude=0.0)))
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, vdd=rail(1e6, amplitude=0.0)))
 
 
-@pytest.mark.parametrize("bench, frequency", [("psrr", 1e6), ("psrr10", 10e6)])
-def test_psrr_fails_on_a_ripple_that_starts_in_the_record(tmp_path, bench, frequency):
-    late = rail(frequency, start=15 * sampled.PERIOD)
+def test_psrr_fails_on_a_ripple_that_starts_in_the_record(tmp_path):
+    late = rail(1e6, start=55 * sampled.PERIOD)
     with pytest.raises(sampled.MeasureError):
-        sampled.BENCHES[bench](psrr_record(tmp_path, bench, vdd=late))
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, vdd=late))
 
 
 def test_psrr_fails_on_a_rail_that_is_not_one_tone(tmp_path):
     # the right ripple in its bin, and as much again at 3 MHz
     def vdd(time):
-        return rail(1e6, start=RIPPLE_START)(time) + 20e-3 * np.sin(2 * np.pi * 3e6 * time)
+        return rail(1e6)(time) + 20e-3 * np.sin(2 * np.pi * 3e6 * time)
     with pytest.raises(sampled.MeasureError):
-        sampled.bench_psrr(psrr_record(tmp_path, "psrr", vdd=vdd))
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, vdd=vdd))
 
 
 def test_psrr_fails_on_an_inverted_output(tmp_path):
     with pytest.raises(sampled.MeasureError):
-        sampled.bench_psrr(psrr_record(tmp_path, "psrr", gain=-7.0))
+        sampled.bench_psrr(psrr_record(tmp_path, 1e6, gain=-7.0))
 
 
-@pytest.mark.parametrize("bench", ["psrr", "psrr10"])
-def test_psrr_fails_on_a_short_record(tmp_path, bench):
+def test_psrr_fails_on_a_short_record(tmp_path):
+    vdd = rail(1e6)
+    ripple = rail_by_cycle(vdd, PSRR_CYCLES)
+    vectors = input_vectors(held_levels(PSRR_FIRSTS, PSRR_CYCLES))
+    vectors.update(output_pair(7.0, 4e-3, ripple))
+    vectors["v(vdd)"] = vdd
     with pytest.raises(sampled.MeasureError):
-        sampled.BENCHES[bench](psrr_record(tmp_path, bench, cycles=PSRR_LAYOUT[bench][1] + 5))
+        sampled.bench_psrr(write_samples(tmp_path, vectors, 70))
 
 
 def test_psrr_fails_without_the_rail(tmp_path):
-    _, first, length = PSRR_LAYOUT["psrr"]
-    vectors = input_vectors(held_levels([first], length))
-    vectors.update(output_pair(first, length, 7.0, 4e-3, np.zeros(length)))
+    vectors = input_vectors(held_levels(PSRR_FIRSTS, PSRR_CYCLES))
+    vectors.update(output_pair(7.0, 4e-3, np.zeros(PSRR_CYCLES)))
     with pytest.raises(sampled.MeasureError):
-        sampled.bench_psrr(write_samples(tmp_path, vectors, length))
+        sampled.bench_psrr(write_samples(tmp_path, vectors, PSRR_CYCLES))
 
 
 # single-ended rejection against the peer: the bench records a 10 mV 1 MHz tone over cycles 20

@@ -156,39 +156,39 @@ C {sg13g2_pr/cap_cmim.sym} 2550 250 0 0 {name=C2 model=cap_cmim w=55u l=55u m=1 
 C {lab_pin.sym} 2550 220 0 0 {name=l122 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2550 280 0 0 {name=l123 sig_type=std_logic lab=vss}
 T {4.5 pF, halves the jump of a gate step} 2490 295 0 0 0.2 0.2 {}
-T {reference divider, half and tap filtered} 2790 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2850 0 0 0 {name=R2 w=1u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vcm divider, tap at vdd/4} 2790 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 0 0 0 {name=R2 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2850 -30 0 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2850 30 0 0 {name=l128 sig_type=std_logic lab=div}
-T {60 kohm each, 5 uA; only gates load it} 2790 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2850 150 0 0 {name=R3 w=1u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {30 kohm each, 10 uA} 2790 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 150 0 0 {name=R3 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2850 120 0 0 {name=l131 sig_type=std_logic lab=div}
-C {lab_pin.sym} 2850 180 0 0 {name=l132 sig_type=std_logic lab=half}
-T {60 kohm} 2790 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2850 300 0 0 {name=R4 w=1u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2850 270 0 0 {name=l135 sig_type=std_logic lab=half}
+C {lab_pin.sym} 2850 180 0 0 {name=l132 sig_type=std_logic lab=vcm}
+T {30 kohm} 2790 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 300 0 0 {name=R4 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2850 270 0 0 {name=l135 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2850 330 0 0 {name=l136 sig_type=std_logic lab=tap}
-T {60 kohm} 2790 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2850 450 0 0 {name=R5 w=1u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {30 kohm} 2790 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2850 450 0 0 {name=R5 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2850 420 0 0 {name=l139 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2850 480 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {60 kohm} 2790 495 0 0 0.2 0.2 {}
+T {30 kohm} 2790 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=C3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 -30 0 0 {name=l143 sig_type=std_logic lab=half}
+C {lab_pin.sym} 3100 -30 0 0 {name=l143 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3100 30 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {5 pF each on half: cap_cmim, which\nleaks less than a MOS gate at ff_hot} 3040 45 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3040 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=C4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 3300 -30 0 0 {name=l147 sig_type=std_logic lab=half}
+C {lab_pin.sym} 3300 -30 0 0 {name=l147 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3300 30 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {5 pF each on half: cap_cmim, which\nleaks less than a MOS gate at ff_hot} 3240 45 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3100 250 0 0 {name=C5 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 220 0 0 {name=l151 sig_type=std_logic lab=half}
+C {lab_pin.sym} 3100 220 0 0 {name=l151 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3100 280 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {5 pF each on half: cap_cmim, which\nleaks less than a MOS gate at ff_hot} 3040 295 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3040 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 250 0 0 {name=C6 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 3300 220 0 0 {name=l155 sig_type=std_logic lab=half}
+C {lab_pin.sym} 3300 220 0 0 {name=l155 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3300 280 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {5 pF each on half: cap_cmim, which\nleaks less than a MOS gate at ff_hot} 3240 295 0 0 0.2 0.2 {}
+T {5 pF each, 250 kHz} 3240 295 0 0 0.2 0.2 {}
 T {sink cascode: lv nmos DIBL gave a 35% mirror error at the vbp drain voltage} 1090 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 600 0 0 {name=MP8 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -368,7 +368,7 @@ C {lab_pin.sym} 5970 -30 0 1 {name=l370 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5930 0 0 0 {name=l371 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 5970 0 0 1 {name=l372 sig_type=std_logic lab=vdd}
 T {pull-up boost} 5890 45 0 0 0.2 0.2 {}
-T {filter precharge after power-up} 6190 -130 0 0 0.2 0.2 {}
+T {vcm precharge after power-up} 6190 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6250 0 0 0 {name=MP22 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -377,10 +377,10 @@ C {lab_pin.sym} 6270 -30 0 1 {name=l374 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6230 0 0 0 {name=l375 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6270 0 0 1 {name=l376 sig_type=std_logic lab=vdd}
 T {Iref/12 into C7} 6190 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6250 250 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6250 250 0 0 {name=C7 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 6250 220 0 0 {name=l377 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 6250 280 0 0 {name=l378 sig_type=std_logic lab=vss}
-T {0.6 pF, precharge ends 0.3 us (ff_hot)\nto 2.4 us (ss_cold) after a 1 us ramp} 6190 295 0 0 0.2 0.2 {}
+T {1.35 pF, precharge ends 1.5 us\n(ff_hot) to 4.9 us (ss_cold) after the ramp} 6190 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6500 0 0 0 {name=MP26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -438,22 +438,22 @@ C {lab_pin.sym} 7270 220 0 1 {name=l407 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 7270 280 0 1 {name=l408 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7230 250 0 0 {name=l409 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 7270 250 0 1 {name=l410 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7500 0 0 0 {name=MP25 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 7500 0 0 0 {name=MP25 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.65p ad=2.65p ps=16.06u pd=16.06u}
+as=2.12p ad=2.12p ps=13.06u pd=13.06u}
 C {lab_pin.sym} 7520 30 0 1 {name=l411 sig_type=std_logic lab=top}
 C {lab_pin.sym} 7520 -30 0 1 {name=l412 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7480 0 0 0 {name=l413 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 7520 0 0 1 {name=l414 sig_type=std_logic lab=vdd}
-T {header, 2.5 times the footer,\nfor equal on-resistance} 7440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7750 0 0 0 {name=R6 w=1u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {header, twice the footer: its weaker\ndrive offsets its larger junction} 7440 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7750 0 0 0 {name=R6 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7750 -30 0 0 {name=l415 sig_type=std_logic lab=top}
-C {lab_pin.sym} 7750 30 0 0 {name=l416 sig_type=std_logic lab=half}
-T {10 kohm, half within 1 mV at the end} 7690 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7750 250 0 0 {name=R7 w=1u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7750 220 0 0 {name=l417 sig_type=std_logic lab=half}
+C {lab_pin.sym} 7750 30 0 0 {name=l416 sig_type=std_logic lab=vcm}
+T {20 kohm, vcm within 1 mV at the end} 7690 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7750 250 0 0 {name=R7 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7750 220 0 0 {name=l417 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 7750 280 0 0 {name=l418 sig_type=std_logic lab=bot}
-T {10 kohm} 7690 295 0 0 0.2 0.2 {}
+T {20 kohm} 7690 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7500 250 0 0 {name=MN25 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -470,163 +470,3 @@ C {lab_pin.sym} 6270 530 0 1 {name=l401 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6230 500 0 0 {name=l402 sig_type=std_logic lab=start}
 C {lab_pin.sym} 6270 500 0 1 {name=l403 sig_type=std_logic lab=vss}
 T {holds ready low while the reference is off,\nso the precharge has one DC state} 6190 545 0 0 0.2 0.2 {}
-T {tap precharge, 3:1 like the divider} 8190 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8250 0 0 0 {name=MP29 l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.12p ad=1.12p ps=7.28u pd=7.28u}
-C {lab_pin.sym} 8270 30 0 1 {name=l601 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 8270 -30 0 1 {name=l602 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8230 0 0 0 {name=l603 sig_type=std_logic lab=preb}
-C {lab_pin.sym} 8270 0 0 1 {name=l604 sig_type=std_logic lab=vdd}
-T {header, a third of the\nfooter's conductance} 8190 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 8500 0 0 0 {name=R8 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8500 -30 0 0 {name=l605 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 8500 30 0 0 {name=l606 sig_type=std_logic lab=tap}
-T {30 kohm} 8440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 8500 250 0 0 {name=R9 w=1u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8500 220 0 0 {name=l607 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 8500 280 0 0 {name=l608 sig_type=std_logic lab=bot2}
-T {10 kohm} 8440 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8250 250 0 0 {name=MN29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 8270 220 0 1 {name=l609 sig_type=std_logic lab=bot2}
-C {lab_pin.sym} 8270 280 0 1 {name=l610 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 8230 250 0 0 {name=l611 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 8270 250 0 1 {name=l612 sig_type=std_logic lab=vss}
-T {footer} 8190 295 0 0 0.2 0.2 {}
-T {MOS capacitors: nmos in inversion, 8 to 12 fF/um2 against 1.5 for cap_cmim} 8940 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 8750 500 0 0 {name=C8 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 8750 470 0 0 {name=l613 sig_type=std_logic lab=half}
-C {lab_pin.sym} 8750 530 0 0 {name=l614 sig_type=std_logic lab=vss}
-T {25 pF on half with C3 to C6} 8690 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9000 0 0 0 {name=MC1 l=20u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=48.48u pd=48.48u}
-C {lab_pin.sym} 9020 -30 0 1 {name=l615 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9020 30 0 1 {name=l616 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 8980 0 0 0 {name=l617 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 9020 0 0 1 {name=l618 sig_type=std_logic lab=vss}
-T {12 to 19 pF on tap,\nwhere the gate leaks little} 8940 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9250 0 0 0 {name=MC2 l=20u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=48.48u pd=48.48u}
-C {lab_pin.sym} 9270 -30 0 1 {name=l619 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9270 30 0 1 {name=l620 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9230 0 0 0 {name=l621 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 9270 0 0 1 {name=l622 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9000 250 0 0 {name=MC3 l=20u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=48.48u pd=48.48u}
-C {lab_pin.sym} 9020 220 0 1 {name=l623 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9020 280 0 1 {name=l624 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 8980 250 0 0 {name=l625 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 9020 250 0 1 {name=l626 sig_type=std_logic lab=vss}
-T {47 pF on vcm: the buffer\nsupplies their leakage} 8940 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9250 250 0 0 {name=MC4 l=20u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=48.48u pd=48.48u}
-C {lab_pin.sym} 9270 220 0 1 {name=l627 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9270 280 0 1 {name=l628 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9230 250 0 0 {name=l629 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 9270 250 0 1 {name=l630 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9500 250 0 0 {name=MC5 l=20u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=48.48u pd=48.48u}
-C {lab_pin.sym} 9520 220 0 1 {name=l631 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9520 280 0 1 {name=l632 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9480 250 0 0 {name=l633 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 9520 250 0 1 {name=l634 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9750 250 0 0 {name=MC6 l=20u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=48.48u pd=48.48u}
-C {lab_pin.sym} 9770 220 0 1 {name=l635 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9770 280 0 1 {name=l636 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9730 250 0 0 {name=l637 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 9770 250 0 1 {name=l638 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10000 250 0 0 {name=MC7 l=20u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=48.48u pd=48.48u}
-C {lab_pin.sym} 10020 220 0 1 {name=l639 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10020 280 0 1 {name=l640 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9980 250 0 0 {name=l641 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 10020 250 0 1 {name=l642 sig_type=std_logic lab=vss}
-T {vcm buffer: current-mirror OTA against tap, feedback vcm/2} 10190 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10250 0 0 0 {name=MP30 l=1u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.83p ad=4.83p ps=34.66u pd=34.66u}
-C {lab_pin.sym} 10270 30 0 1 {name=l643 sig_type=std_logic lab=btail}
-C {lab_pin.sym} 10270 -30 0 1 {name=l644 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10230 0 0 0 {name=l645 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 10270 0 0 1 {name=l646 sig_type=std_logic lab=vdd}
-T {2 Iref tail} 10190 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10500 0 0 0 {name=MP31 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.82p ad=1.82p ps=12.82u pd=12.82u}
-C {lab_pin.sym} 10520 30 0 1 {name=l647 sig_type=std_logic lab=da}
-C {lab_pin.sym} 10520 -30 0 1 {name=l648 sig_type=std_logic lab=btail}
-C {lab_pin.sym} 10480 0 0 0 {name=l649 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 10520 0 0 1 {name=l650 sig_type=std_logic lab=vdd}
-T {inputs near vdd/4, so the tail\nkeeps 0.3 V at ss_cold} 10440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10750 0 0 0 {name=MP32 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.82p ad=1.82p ps=12.82u pd=12.82u}
-C {lab_pin.sym} 10770 30 0 1 {name=l651 sig_type=std_logic lab=db}
-C {lab_pin.sym} 10770 -30 0 1 {name=l652 sig_type=std_logic lab=btail}
-C {lab_pin.sym} 10730 0 0 0 {name=l653 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 10770 0 0 1 {name=l654 sig_type=std_logic lab=vdd}
-T {matches MP31} 10690 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10500 250 0 0 {name=MN30 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.53p ad=0.53p ps=4.06u pd=4.06u}
-C {lab_pin.sym} 10520 220 0 1 {name=l655 sig_type=std_logic lab=da}
-C {lab_pin.sym} 10520 280 0 1 {name=l656 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10480 250 0 0 {name=l657 sig_type=std_logic lab=da}
-C {lab_pin.sym} 10520 250 0 1 {name=l658 sig_type=std_logic lab=vss}
-T {diode loads at\nthe reference density} 10440 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10750 250 0 0 {name=MN31 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.53p ad=0.53p ps=4.06u pd=4.06u}
-C {lab_pin.sym} 10770 220 0 1 {name=l659 sig_type=std_logic lab=db}
-C {lab_pin.sym} 10770 280 0 1 {name=l660 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10730 250 0 0 {name=l661 sig_type=std_logic lab=db}
-C {lab_pin.sym} 10770 250 0 1 {name=l662 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11000 250 0 0 {name=MN32 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.53p ad=0.53p ps=4.06u pd=4.06u}
-C {lab_pin.sym} 11020 220 0 1 {name=l663 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 11020 280 0 1 {name=l664 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10980 250 0 0 {name=l665 sig_type=std_logic lab=da}
-C {lab_pin.sym} 11020 250 0 1 {name=l666 sig_type=std_logic lab=vss}
-T {1:1 to the pmos diode} 10940 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11000 0 0 0 {name=MP33 l=1u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=9.5u pd=9.5u}
-C {lab_pin.sym} 11020 30 0 1 {name=l667 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 11020 -30 0 1 {name=l668 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10980 0 0 0 {name=l669 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 11020 0 0 1 {name=l670 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11250 0 0 0 {name=MP34 l=1u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.7p ad=4.7p ps=34u pd=34u}
-C {lab_pin.sym} 11270 30 0 1 {name=l671 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 11270 -30 0 1 {name=l672 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 11230 0 0 0 {name=l673 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 11270 0 0 1 {name=l674 sig_type=std_logic lab=vdd}
-T {x4 source} 11190 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11250 250 0 0 {name=MN33 l=1u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.58p ad=1.58p ps=11.1u pd=11.1u}
-C {lab_pin.sym} 11270 220 0 1 {name=l675 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 11270 280 0 1 {name=l676 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 11230 250 0 0 {name=l677 sig_type=std_logic lab=db}
-C {lab_pin.sym} 11270 250 0 1 {name=l678 sig_type=std_logic lab=vss}
-T {x3.5 sink: the spare 3 uA feeds R10,\nthe capacitor leakage and the switch charge} 11190 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 11500 0 0 0 {name=R10 w=0.5u l=460u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11500 -30 0 0 {name=l679 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 11500 30 0 0 {name=l680 sig_type=std_logic lab=fb}
-T {240 kohm} 11440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 11500 250 0 0 {name=R11 w=0.5u l=460u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11500 220 0 0 {name=l681 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 11500 280 0 0 {name=l682 sig_type=std_logic lab=vss}
-T {240 kohm} 11440 295 0 0 0.2 0.2 {}
