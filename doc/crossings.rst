@@ -147,7 +147,7 @@ The phase generator, the switches, the gate bias and the core alone work at ever
 tightest switch is S2 at ss_bcs (211 ohm against 250 ohm) and the input track switch at ss_bcs
 (405 ohm against 500 ohm).
 
-At ss_bcs ngspice reported a singular matrix at an internal node of the divider that made vcm then, while it
+At ss_bcs ngspice reported a singular matrix at an internal node of the vcm divider while it
 looked for the operating point of the start from zero current, and ``scripts/run_deck.sh``
 therefore marked the run failed. The run went on to its end and the reference started in
 0.28 us. The start-up rows at the sign-off corners are unaffected.

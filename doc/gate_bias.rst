@@ -5,7 +5,7 @@ Gate bias
 mode. It contains a constant-gm reference with its start-up circuit, two
 replica diodes, a steering pair that moves current between the replicas
 under control of vctl, a push-pull drive that copies each replica onto vbn
-or vbp, and the vcm buffer with its filtered divider and power-up precharge. Every
+or vbp, and the vcm divider with its power-up precharge. Every
 figure on this page comes from the schematic netlist
 ``circuits/gate_bias.spice``, run through ``scripts/run_deck.sh`` with the
 deck and corner named beside it.
@@ -23,7 +23,7 @@ Port   Direction Use
 vctl   input     loop-filter node, drives two gates only (no DC current)
 vbn    output    nmos gate reset level, referred to vss, 4.5 pF to vss inside
 vbp    output    pmos gate reset level, referred to vdd, 4.5 pF to vdd inside
-vcm    output    vdd/2 from a buffer with a filtered input, 47 pF to vss inside
+vcm    output    vdd/2 from a poly divider, 20 pF to vss inside
 vdd    inout     supply, pmos bulks
 vss    inout     ground, nmos bulks, resistor bodies
 ====== ========= ==============================================================
@@ -99,47 +99,23 @@ Decoupling
    trial runs at tt, 4.5 pF left a smaller first deviation after a
    rail-to-rail step than 2.3 pF and did not slow the recovery.
 
-Reference divider
-   Four equal rppd resistors of 60 kohm (R2 to R5) split vdd into ``half``
-   (vdd/2) and ``tap`` (vdd/4). Only gates load the string, so it draws
-   5 uA at tt and carries no switch charge. ``half`` has five 5 pF
-   cap_cmim (C3 to C6 and C8) and ``tap`` two nmos MOS capacitors of
-   40/20 um (MC1, MC2, 12 to 19 pF over the corners). The tap is the input
-   of the vcm buffer and the reference of the steering pair, and it carries
-   0.006 to 0.009 of a 1 MHz supply ripple. The capacitor on ``half`` is
-   cap_cmim, not MOS, because at ff_hot a thin-oxide gate at 0.66 V leaks
-   about 70 nA per capacitor, which the 60 kohm string would turn into a
-   slow drift of several millivolts after power-up.
+vcm divider
+   Four equal rppd resistors of 30 kohm (R2 to R5) split vdd. vcm is the
+   middle node and ``tap`` is the lower one at vdd/4. Four 5 pF cap_cmim
+   filter vcm, and the tap inherits that filtering. The string draws 10 uA
+   at tt.
 
-vcm buffer
-   A current-mirror OTA drives vcm to twice the tap voltage. The pmos pair
-   MP31 (gate ``fb``) and MP32 (gate ``tap``) runs from a tail of 2 Iref
-   (MP30). Its inputs sit near vdd/4, so the tail keeps about 0.3 V at
-   ss_cold, where a pair at vdd/2 would have no headroom. The diode loads
-   MN30 and MN31 are mirrored onto vcm, MN31 directly by MN33 (x3.5) and MN30
-   through MN32 and the pmos diode MP33 by MP34 (x4), and R10 and R11
-   (240 kohm each) feed vcm/2 back to MP31. The source side is 3 uA
-   stronger than the sink side at balance, which supplies R10, the leakage
-   of the vcm capacitors and the charge that the output resets and the
-   SAR network draw from vcm in every cycle. Five MOS capacitors of 40/20 um
-   (MC3 to MC7, about 47 pF) on vcm set the dominant pole. The loop gain is
-   about 20 dB at DC and crosses unity near 0.5 MHz with more than 80
-   degrees of phase margin. The output resistance is 12 to 19 kohm at
-   1 kHz, and it falls with frequency as the capacitors take over.
-
-Precharge
-   After power-up MP22 charges C7 (0.6 pF) with Iref/12. Until ``ready``
-   crosses the threshold of the first of four inverters, two switch pairs
-   connect ratio dividers onto the filter nodes: MP25 and MN25 with R6 and
-   R7 (10 kohm each) onto ``half``, and MP29 and MN29 with R8 and R9
-   (30 and 10 kohm) onto ``tap``. Each pair has its own top and bottom
-   nodes, so once the switches open the precharge resistors end at floating
-   nodes and leave the divider ratio alone. The switches are sized for
-   on-resistances in the ratio of their resistors (MP25 2.5 times MN25,
-   MP29 0.8 times MN29), so that the precharged levels match the divider.
-   vcm itself is not precharged, because the buffer follows the tap at up
-   to 0.6 V/us. On a 1 us ramp the precharge ends about 1.3, 2.3 and 3.4 us
-   after the ramp starts at ff_hot, tt and ss_cold.
+vcm precharge
+   After power-up MP22 charges C7 (0.2 pF) with Iref/12. Until ``ready``
+   crosses the threshold of the first of four inverters, MP25 and MN25
+   connect a second divider of two 20 kohm rppd resistors (R6 and R7)
+   across the supply, which pulls vcm to vdd/2 with a time constant of
+   about 0.15 us. With C7 at 1.35 pF the precharge ended 1.5 us (ff_hot)
+   to 4.9 us (ss_cold) after the supply ramp. It has not been timed again
+   since C7 became 0.2 pF. It draws 27 to 33 uA while it lasts. The four
+   inverters open both switches within a nanosecond of each other. MP25
+   is twice as wide as MN25, so its larger junction charge and its higher
+   on-resistance leave vcm within about 1 mV when the switches open.
 
 Use
 ---
@@ -154,8 +130,7 @@ so a saturated integrator cannot starve the core.
 
 The DC output resistance of vbn and vbp is 0.57 to 0.79 kohm, so a load
 current of 1 uA moves them by less than 1 mV. vcm has a DC output
-resistance of 12 to 19 kohm, and it sits 5 mV above (tt), 8 mV below
-(ss_cold) and 15 mV above (ff_hot) vdd/2 with 1 uA of load. A change of the input common mode between two
+resistance of 27 to 32 kohm. A change of the input common mode between two
 amplifications leaves charge on vbn and vbp, which the drive removes within
 a few cycles (see *Common-mode steps of the gates*). Allow the number of
 idle cycles given there after a change of input channel.
@@ -171,10 +146,6 @@ are 1 pF cap_cmim from vbn to vss, from vbp to vdd and from vcm to vss, and
 the supply is fed through 1 ohm. The same deck ramps the supply in 1 us
 with vctl at balance and finds the supply current, vbn, vbp and vcm after
 40 us within 0.1 nA and 0.001 mV of the operating point at every corner.
-
-The table was recorded before vcm got its buffer, and ``make gate-bias-op`` has not been run
-since. Its vcm rows and its power describe the passive divider. With the buffer the block draws
-about 17 uA more at tt (about 20 uW), and the vcm figures are those of the section above.
 
 .. list-table:: Operating point (runs/gate_bias_op.sp, schematic)
    :header-rows: 1
@@ -268,7 +239,7 @@ is already there. The zero-current start is timed from t = 0. A copy that
 ends below 90%, or a failed measure, prints an error, leaves ``settle_us``
 out and ends ngspice with exit code 1.
 
-.. list-table:: Start-up (benches/startup.sp, schematic, signoff sim with the vcm buffer)
+.. list-table:: Start-up (benches/startup.sp, schematic)
    :header-rows: 1
 
    * - Figure
@@ -280,37 +251,41 @@ out and ends ngspice with exit code 1.
      - 3.07
      - 4.52
    * - settle_1us_us
-     - 0.189
-     - 0.049
+     - 0.001
+     - 0
      - 0
    * - settle_100us_us
      - 0
      - 0
      - 0
    * - settle_zero_us
-     - 0.385
-     - 0.230
-     - 0.149
+     - 0.174
+     - 0.106
+     - 0.068
    * - settle_us (limit 5)
-     - 0.385
-     - 0.230
-     - 0.149
+     - 0.174
+     - 0.106
+     - 0.068
    * - supply at 90% of iref, 1 us / 100 us ramp (V)
      - 1.08 / 0.92
-     - 1.14 / 0.97
+     - 0.96 / 0.97
      - 0.99 / 1.00
    * - vbn / vbp / vcm within 1 mV, 1 us ramp (us after vdd crosses)
-     - 2.42 / 2.42 / 2.75
-     - 0.35 / 0.36 / 2.48
-     - 0.41 / 0.38 / 2.35
+     - 0.61 / 0.63 / 4.95
+     - 0.55 / 0.56 / 2.83
+     - 0.52 / 0.52 / 0.74
+   * - CPU time of the run (s)
+     - 5.9
+     - 5.0
+     - 4.6
 
 The reference reaches 90% before vdd reaches its final value on both
 ramps, except on the 1 us ramp at ss_cold, where it arrives 1 ns after
 (the supply row is read from the printed ``t_ref_a`` and ``t_ref_b``). vbn
-and vbp follow their replicas as soon as the tap, which steers them, is released by the
-precharge: within 0.4 us at tt and ff_hot and 2.4 us at ss_cold, where the precharge lasts
-longest. vcm follows 0.3 to 2.1 us later. Allow 3 us after power-up before vbn, vbp and vcm are
-final.
+and vbp follow their replicas within about 0.6 us at every corner. vcm is
+held by the precharge until it ends, which at ss_cold is 4.9 us after the
+ramp, and it is within about 1 mV from well before then. Allow 1 us after
+power-up before vbn and vbp are final and 5 us before vcm is.
 
 The same bench run on the first-cut netlist without MS3 failed at ss_cold, because the
 zero-current start never leaves that state. At tt and ff_hot the leakage

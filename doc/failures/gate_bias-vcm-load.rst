@@ -15,8 +15,7 @@ Cause
   is stiffer, so vcm moves again when it is released.
 
 Fix
-  vcm now comes from a buffer whose input is the unloaded, filtered divider (see *Gate bias*,
-  vcm buffer). Its output resistance is 12 to 19 kohm instead of 30 kohm, and its closed loop
-  settles the remaining sag in a fraction of a microsecond once the precharge of the filter
-  nodes ends. The divider behind it carries no switch charge, so nothing settles a second time.
-  The function record was left at cycles 210 to 249.
+  Not fixed. The function record was moved to cycles 210 to 249, after the ready time at every
+  corner, and the precharge ends sooner (C7 of 0.2 pF). A buffer for vcm whose input stays
+  filtered, so that it does not pass the supply ripple, would remove both the sag and the second
+  settling. It is not in the plan and needs its own review.
