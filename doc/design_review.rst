@@ -377,19 +377,20 @@ findings of that reading.
      - The clean-clone run took 311 CPU-minutes. A machine with two cores would need about 155
        minutes, more than the 120 minutes in which a run must finish.
      - fatal for landing
-     - The psrr record is 57 cycles instead of 80 (ripple record first, held levels after it),
-       the psrr10 record 37 instead of 80 (five periods of 10 MHz in 20 cycles) and the track
-       record 84 instead of 106, every bench starts from a defined state, and ``.ci/run``
-       prints its CPU time. A looser step control failed its paired check (see the README),
-       so the budget of 150 CPU-minutes is not met on this machine.
+     - Open. ``.ci/run`` prints its CPU time. Shorter records (psrr 57 cycles with the ripple
+       first, psrr10 37, track 84) were built on a fuller defined start and taken back with it
+       (see *Operating point of the whole circuit*). reltol 3e-4 on psrr failed its paired
+       check (see the README). The budget of 150 CPU-minutes is not met on this machine.
      - ``.ci/run`` (its last line); the CPU table in the README.
    * - 37
      - Single-ended rejection 18.96 dB against 20 dB. vcm passes 0.12 of a 1 MHz ripple
        through its 253 kHz filter, and a larger divider would raise the switch-charge sag.
      - serious
-     - vcm comes from a buffer whose input is the filtered, unloaded divider (reviewed below,
-       rows 39 to 41). vcm carries 0.021 of a 1 MHz ripple at every corner.
-     - se_psrr at tt (row ``se_rejection_advantage``); function ready time at every corner.
+     - Open. A vcm buffer on the filtered, unloaded divider (reviewed below, rows 39 to 41)
+       gave 27.96 dB in a copy of the se_psrr deck, but the whole circuit's operating point then
+       failed for mismatch samples, so it is not in the design (see *Single-ended rejection
+       short of the peer advantage*).
+     - se_psrr at tt (row ``se_rejection_advantage``), pending.
    * - 38
      - The first sample after a 30 mV step is 1.13% off at ss_cold. Input-plate settling
        cannot carry a sample by itself, because phase 2 shorts the plates.
@@ -423,10 +424,11 @@ margin at every corner, and the tap carries at most 0.008 of the ripple.
        Through 60 kohm that drifts twice the tap by 12 mV after the precharge ends, with a time
        constant of about 2 us, so at ff_hot vcm would settle after the function record starts.
      - serious
-     - Fixed. ``half`` has 25 pF of cap_cmim instead, and MOS capacitors stay on ``tap``
-       (0.33 V at most) and on the buffer-driven vcm. In the gate_bias power-up run out to
-       16 us, vcm is within 1 mV of its final value 3.36, 3.74 and 3.40 us after the ramp
-       starts (tt, ss_cold, ff_hot).
+     - Fixed in the second attempt: ``half`` had 25 pF of cap_cmim instead, and MOS
+       capacitors stayed on ``tap`` (0.33 V at most) and on the buffer-driven vcm. In the
+       gate_bias power-up run out to 16 us, vcm was within 1 mV of its final value 3.36, 3.74
+       and 3.40 us after the ramp started (tt, ss_cold, ff_hot). The buffer was later taken
+       back for its operating point.
      - Function bench ready time at every corner.
    * - 40
      - With a loop gain of about 20 dB, the mirror balance and the switch load leave vcm 30 to
@@ -435,12 +437,12 @@ margin at every corner, and the tap carries at most 0.008 of the ripple.
      - minor
      - Does not hold for the loop: the detector compares the outputs with vcm itself, and the
        tap only biases the steering pair of an integrating loop. In the block's own netlist vcm
-       sits +5, -8 and +15 mV from vdd/2 with 1 uA of load.
+       sat +5, -8 and +15 mV from vdd/2 with 1 uA of load.
      - Function bench (row ``output_cm_error``); cmloop bench (row ``cm_loop_residual``).
    * - 41
      - The plan counted 10.5 uA for the buffer. The tail of 2 Iref, the mirror branch and the
        x4 output draw about 21 uA, so the block costs about 20 uW more, not 7 uW.
      - minor
-     - The budget is corrected in the gate-bias page. The power row (300 uW at tt) is run on the
-       whole circuit.
+     - Holds. In the se_psrr copy the amplifier drew 184 uA against 163 uA without the buffer,
+       about 26 uW more, which the power row (300 uW at tt) would have carried.
      - Gain bench (row ``power``).
