@@ -38,10 +38,11 @@ specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ff_hot: 1.32 V, 85 C). A
 corner at which the specification does not hold the row. Every unmet row stands in
 `signoff/pending` with its reason.
 
-Run: `.ci/run` on a clean clone of commit d4b6299 with an empty HOME. Its sign-off of
-`signoff/godfia.toml` ended SIGNOFF FAIL on the two loop rows only, which the next commit puts back in
-`signoff/pending` with these figures; every other failing row was already pending. PSRR rows give
-the worst of eight fixed-seed mismatch samples.
+Run: `.ci/run` on a clean clone of commit 21ce260 with an empty HOME and the shared folder beside
+it. It passed (exit 0), `signoff/fia_core.toml` ended SIGNOFF PASS and `signoff/godfia.toml`
+ended SIGNOFF OPEN (13 of 26 spec items met, faults 2 of 2). Every figure below equals the
+previous clean-clone run on d4b6299 to the printed digit, because the circuit did not change.
+PSRR rows give the worst of eight fixed-seed mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -79,23 +80,32 @@ at the bottom of its range, it starts the reservoir midpoint 108.7 mV from vdd/2
 96.6 and 87.6 mV at ss_cold and ff_hot on the extracted core, so the two loop rows have a record
 at tt only (see *Common-mode loop*).
 
-CPU time of each bench in that run, as wall time per run with eight runs in parallel on 8 cores.
-The sign-off of `signoff/godfia.toml` took 43 minutes of the run, against the aim of 20 minutes
-for the whole CI. The benches now solve with KLU and a 0.25 ns print step, which a paired check
-on the schematic showed moves no figure by more than a tenth of its margin, and the redrawn core
-extracts 72 transistors instead of 168. A looser reltol of 1e-3 moved the function SNDR by 4.5 dB
-and is not used.
+CPU time of that run. `.ci/run` printed `ci: CPU time 402.4 minutes` (user and system time of
+the script and everything it ran) for a wall time of 66 minutes on 8 cores. That is far over the
+budget of 150 CPU-minutes, so a 2-core machine would need over three hours, and the budget stands
+open in `signoff/pending`. The table gives each bench's runs as wall time per run with eight runs
+in parallel on 8 cores, which on this machine is about 1.45 times the time per cycle of the
+earlier run on d4b6299.
 
-| Bench | Runs | Cycles per run | Longest run | All runs | Seconds per cycle |
+| Bench | Runs | Cycles per run | Longest run | All runs | CPU-seconds per cycle |
 |---|---|---|---|---|---|
-| gain | 3 | 64 | 327 s | 940 s | 5.1 |
-| psrr | 24 | 80 | 440 s | 9642 s | 5.5 |
-| psrr10 | 3 | 80 | 415 s | 1188 s | 5.2 |
-| se_psrr | 1 | 123 | 734 s | 734 s | 6.0 |
-| function | 3 | 241 | 1106 s | 3264 s | 4.6 |
-| cmloop | 3 | 80 | 397 s | 1164 s | 5.0 |
-| track | 3 | 106 | 420 s | 1204 s | 4.0 |
-| startup | 3 | | 7 s | 17 s | |
+| gain | 3 | 64 | 398 s | 1114 s | 5.8 |
+| psrr | 24 | 80 | 506 s | 11562 s | 6.0 |
+| psrr10 | 3 | 80 | 491 s | 1406 s | 5.9 |
+| se_psrr | 1 | 123 | 966 s | 966 s | 7.9 |
+| function | 3 | 251 | 1453 s | 4303 s | 5.7 |
+| cmloop | 3 | 80 | 586 s | 1693 s | 7.1 |
+| track | 3 | 106 | 595 s | 1618 s | 5.1 |
+| startup | 3 | | 8 s | 19 s | |
+| all benches | 43 | | | 22682 s (378 min) | |
+
+The planted faults took another 482 s of wall time. Two ways to cut the time were measured and
+not kept. reltol 3e-4 on the psrr bench ran 1.4 times faster, but in a paired run of two samples
+per corner (57-cycle record, extracted core) it moved psrr_diff_db by -0.7, -6.1, -0.4, -0.7,
++2.5 and +1.4 dB (tt, tt, ss_cold, ss_cold, ff_hot, ff_hot), more than a tenth of the margins.
+Shorter records (psrr 57 cycles with the ripple recorded first, psrr10 37, track 84) needed a
+fuller defined start, which made the operating point fail for mismatch samples (see *Operating
+point of the whole circuit*), and were taken back with it.
 
 The times are read from the run folders' file times and are approximate.
 
