@@ -15,7 +15,7 @@ Attempts
   1. A vcm buffer on the divider: a current-mirror OTA with its pmos pair at vdd/4, a tail of
      2 Iref, gain 2 through a 240 kohm divider, 47 pF of nmos MOS capacitance on vcm, and the
      divider unloaded behind MOS capacitors on both of its inner nodes. In the block alone vcm
-     carried 0.026 to 0.032 of a 1 MHz ripple, and a copy of the se_psrr deck at tt on the
+     carried 0.025 (tt) and 0.026 (ff_hot) of a 1 MHz ripple, and a copy of the se_psrr deck at tt on the
      extracted core gave an advantage of 26.75 dB. The change was reviewed before it was
      committed (design review, rows 39 to 41). The review showed that the MOS capacitors on the
      divider leak about 74 nA each at ff_hot and drift vcm for microseconds after power-up.
@@ -28,7 +28,8 @@ Attempts
      runs there, with ngspice reporting a singular matrix at the buffer's feedback node. Feedback
      resistors 1 um wide instead of 0.5 um, with node sets on the buffer, cured ss_cold but
      left one or two of the eight tt samples failing, depending on the node sets. The fuller
-     start file of that run failed one tt sample without the buffer too. The buffer was therefore taken out again.
+     start file of that run failed one tt sample without the buffer too. The buffer was
+     therefore taken out again.
 
 Fix
   Not fixed. The row stays in ``signoff/pending`` with 18.96 dB. The buffer meets the row with

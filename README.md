@@ -84,8 +84,8 @@ CPU time of that run. `.ci/run` printed `ci: CPU time 402.4 minutes` (user and s
 the script and everything it ran) for a wall time of 66 minutes on 8 cores. That is far over the
 budget of 150 CPU-minutes, so a 2-core machine would need over three hours, and the budget stands
 open in `signoff/pending`. The table gives each bench's runs as wall time per run with eight runs
-in parallel on 8 cores, which on this machine is about 1.45 times the time per cycle of the
-earlier run on d4b6299.
+in parallel on 8 cores. Per cycle this is 1.1 to 1.4 times the time of the earlier run on
+d4b6299, on a machine of the same kind.
 
 | Bench | Runs | Cycles per run | Longest run | All runs | CPU-seconds per cycle |
 |---|---|---|---|---|---|
