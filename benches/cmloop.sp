@@ -36,10 +36,11 @@ shold vctl_s xdut.vctl release 0 hold_switch
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
 + v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
-.option klu method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3: in a paired run against 1e-4 no figure of this bench moved by a tenth of its margin
+.option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl) v(sarp) v(sarn) v(vcm)
-tran 0.25n 2.01u
+tran 1n 2.01u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(xdut.ctop) v(xdut.cbot) v(vdd) v(xdut.vctl) v(sarp) v(sarn) v(vcm)

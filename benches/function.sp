@@ -22,10 +22,11 @@ rtrk g1_s trk 1k
 
 xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 
-.option klu method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3: in a paired run against 1e-4 no figure of this bench moved by a tenth of its margin
+.option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vcm) v(vdd) v(inp) v(inn) v(xdut.vbn) v(xdut.vbp)
-tran 0.25n 6.28u uic
+tran 1n 6.28u uic
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(vcm) v(vdd) v(xdut.vbn) v(xdut.vbp)

@@ -45,6 +45,8 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 save v(sarp) v(sarn) v(vcm) v(vdd) v(vdd_s) v(inp) v(inn)
 * gate common-mode step
 save v(xdut.phi1e) v(xdut.phi2) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb)
+* The other benches print at 1 ns. Here a 1 ns step moved memory_pct from 1.13% to 0.96% at
+* ss_cold and from 0.21% to 0.18% at tt, more than a tenth of the margin, so 0.25 ns stays.
 tran 0.25n 1.6u
 * supply power, cycles 54 to 63 at maximum gain
 let p_ip = v(vdd)*(v(vdd_s)-v(vdd))/1

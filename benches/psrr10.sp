@@ -8,14 +8,16 @@
 .include $ROOT/circuits/godfia.spice
 .include $ROOT/benches/sar_load.spice
 
-* ripple from cycle 37, recorded over cycles 40 to 79
+* ripple from cycle 13, recorded over cycles 16 to 55
 .param vin_amp=0 vin_f=1meg vin_stop=1 vin_cm={vdd/2}
-.param rip_amp=20m rip_f=10meg rip_start=0.93u vdd_start={vdd} t_ramp=1n
+.param rip_amp=20m rip_f=10meg rip_start=0.33u vdd_start={vdd} t_ramp=1n
 .include $ROOT/benches/harness.spice
 
-* held input, +10 mV in cycles 27 to 31 and -10 mV in cycles 32 to 36
+* held input, +10 mV in cycles 3 to 7 and -10 mV in cycles 8 to 12
 * Each level changes 18 ns into the cycle before, so every sample of a level sees it whole.
-vheld vin_held 0 pwl(0 0 668n 0 668.1n 10m 793n 10m 793.1n -10m 918n -10m 918.1n 0)
+* The levels come before the circuit has settled from its operating point. At tt the gain read
+* there was 0.3 and 0.5 dB lower than in cycles 27 to 36 (two samples), so the PSRR read errs low.
+vheld vin_held 0 pwl(0 0 68n 0 68.1n 10m 193n 10m 193.1n -10m 318n -10m 318.1n 0)
 
 * maximum gain
 vg g_s 0 {vdd}
@@ -34,7 +36,7 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vdd) v(inp) v(inn)
-tran 0.25n 2.005u
+tran 1n 1.405u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(inp) v(inn) v(vdd)

@@ -20,12 +20,12 @@ HOLD_READS = 2
 GAIN_STEP = 30e-3         # differential input step from the high level to the low one
 PSRR_STEP = 20e-3
 HELD_TOLERANCE = 0.1
-PSRR_HOLD = 27            # first cycle of the high level in the psrr and psrr10 records
+PSRR_HOLD = 3             # first cycle of the high level in the psrr and psrr10 records
 GAIN_HOLD = 13            # first cycle of the high level of setting 0 in the gain record
 SETTING_CYCLES = 10       # cycles of each setting in the gain record
 
 # supply ripple, whole periods in a 40-cycle record
-RIPPLE_RECORD = np.arange(40, 80)
+RIPPLE_RECORD = np.arange(16, 56)
 RIPPLE = 20e-3
 RIPPLE_TOLERANCE = 0.1
 RIPPLE_SHARE = 0.99

@@ -45,14 +45,14 @@ xpsar peer_outp peer_outn peer_sarp peer_sarn smp smpb rst rstb vcm vdd 0 sar_lo
 save v(sarp) v(sarn) v(peer_sarp) v(peer_sarn) v(vdd) v(vdd_s) v(inp) v(inn) i(vipeer)
 
 * scale the peer from its first-run scale of 2 to the amplifier current; its current follows its width
-tran 0.25n 0.5u
+tran 1n 0.5u
 let i_amp = (v(vdd_s) - v(vdd))/1 - i(vipeer)
 meas tran i_fia avg i_amp from=0.25u to=0.5u
 meas tran i_peer avg i(vipeer) from=0.25u to=0.5u
 let peer_scale_new = 2*i_fia/i_peer
 alterparam peer_scale = $&peer_scale_new
 reset
-tran 0.25n 2.58u
+tran 1n 2.58u
 * average currents over the tone record, cycles 20 to 59
 let i_amp = (v(vdd_s) - v(vdd))/1 - i(vipeer)
 meas tran i_fia avg i_amp from=0.5u to=1.5u

@@ -34,10 +34,11 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
 + v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
-.option klu method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3: in a paired run against 1e-4 no figure of this bench moved by a tenth of its margin
+.option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(trk) v(smp) v(xdut.phi2) v(xdut.vctl) v(vdd)
-tran 0.25n 2.655u
+tran 1n 2.655u
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(trk) v(smp) v(xdut.phi2) v(xdut.vctl) v(vdd)

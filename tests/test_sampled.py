@@ -80,7 +80,7 @@ def output_vector(amplified):
     return windowed(0.6 + np.concatenate([[0.0], amplified]), 0.5e-9, 6e-9, 0.6)
 
 
-def rail(frequency, start=0.93e-6, amplitude=20e-3):
+def rail(frequency, start=0.33e-6, amplitude=20e-3):
     """The rail with ripple switched on at start."""
     def vector(time):
         on = time > start
@@ -366,11 +366,11 @@ def test_gain_fails_on_a_halved_input_step(tmp_path):
         sampled.bench_gain(write_samples(tmp_path, vectors, GAIN_CYCLES))
 
 
-# supply rejection: the benches hold the levels from cycle 27, start the ripple 0.93 us in, record
-# it over cycles 40 to 79 and run 81 cycles
-PSRR_CYCLES = 81
-PSRR_FIRSTS = [27]
-RECORD_START = 40
+# supply rejection: the benches hold the levels from cycle 3, start the ripple 0.33 us in, record
+# it over cycles 16 to 55 and run 57 cycles
+PSRR_CYCLES = 57
+PSRR_FIRSTS = [3]
+RECORD_START = 16
 
 
 def output_pair(gain, supply_gain, ripple, offset=3e-3, balance=0.5):
@@ -452,7 +452,7 @@ def test_psrr_fails_on_a_short_record(tmp_path):
     vectors.update(output_pair(7.0, 4e-3, ripple))
     vectors["v(vdd)"] = vdd
     with pytest.raises(sampled.MeasureError):
-        sampled.bench_psrr(write_samples(tmp_path, vectors, 70))
+        sampled.bench_psrr(write_samples(tmp_path, vectors, PSRR_CYCLES - 11))
 
 
 def test_psrr_fails_without_the_rail(tmp_path):

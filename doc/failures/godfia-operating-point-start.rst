@@ -9,7 +9,9 @@ Symptom
   stepping. With the vcm buffer of the single-ended attempts the operating point failed outright
   (timestep too small in the transient fallback) for six of eight psrr samples at ss_cold and
   for the gain, track and psrr10 runs at ss_cold. Without the buffer the same start file failed
-  one of eight tt psrr samples, which the phase-generator node set alone reaches.
+  one of eight tt psrr samples, which the phase-generator node set alone reaches. In a paired
+  run of the psrr deck at reltol 7e-5 (two samples at tt and ss_cold, phase-generator node set
+  only) the operating point failed for ss_cold sample 1, which reaches it at reltol 1e-4.
 
 Cause
   Not found. The failing runs report a singular matrix at nodes that see only capacitors or
