@@ -26,7 +26,7 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vcm) v(vdd) v(inp) v(inn) v(xdut.vbn) v(xdut.vbp)
-tran 1n 6.28u uic
+tran 1n 8.78u uic
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(sarp) v(sarn) v(vcm) v(vdd) v(xdut.vbn) v(xdut.vbp)

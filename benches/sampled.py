@@ -42,7 +42,7 @@ TONE_TOLERANCE = 0.1
 READY_TOLERANCE = 1e-3
 READY_AMPLIFICATIONS = 30
 READY_NODES = ("v(xdut.vbn)", "v(xdut.vbp)", "v(vcm)")
-FUNCTION_RECORD = np.arange(210, 250)
+FUNCTION_RECORD = np.arange(310, 350)
 
 # idle-gain run: trk high, then one amplification in 11 cycles, then one in 101
 IDLE_HOLD = 13               # first cycle of the high level while trk is high

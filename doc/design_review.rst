@@ -386,11 +386,15 @@ findings of that reading.
      - Single-ended rejection 18.96 dB against 20 dB. vcm passes 0.12 of a 1 MHz ripple
        through its 253 kHz filter, and a larger divider would raise the switch-charge sag.
      - serious
-     - Open. A vcm buffer on the filtered, unloaded divider (reviewed below, rows 39 to 41)
-       gave 27.96 dB in a copy of the se_psrr deck, but the whole circuit's operating point then
-       failed for mismatch samples, so it is not in the design (see *Single-ended rejection
-       short of the peer advantage*).
-     - se_psrr at tt (row ``se_rejection_advantage``), pending.
+     - A vcm buffer on the filtered, unloaded divider (reviewed below, rows 39 to 41) gave
+       27.96 dB in a copy of the se_psrr deck, but the whole circuit's operating point then
+       failed for mismatch samples, so it is not in the design. A second filter pole instead,
+       40 pF on the upper divider node with its own precharge pair, leaves vcm 0.031 of a 1 MHz
+       ripple (computed at nominal values) and gave 21.42 dB at tt; the ready time grew to
+       5.73 us at ss_cold (see *Single-ended rejection short of the peer advantage*). Not
+       reviewed by a fresh reviewer: it adds capacitance to the divider, which the plan's
+       change for this finding names, and changes no block's function.
+     - se_psrr at tt (row ``se_rejection_advantage``); function ready time at every corner.
    * - 38
      - The first sample after a 30 mV step is 1.13% off at ss_cold. Input-plate settling
        cannot carry a sample by itself, because phase 2 shorts the plates.

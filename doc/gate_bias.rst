@@ -102,20 +102,29 @@ Decoupling
 vcm divider
    Four equal rppd resistors of 30 kohm (R2 to R5) split vdd. vcm is the
    middle node and ``tap`` is the lower one at vdd/4. Four 5 pF cap_cmim
-   filter vcm, and the tap inherits that filtering. The string draws 10 uA
-   at tt.
+   filter vcm, and the tap inherits that filtering. Eight more 5 pF
+   cap_cmim (C8 to C15) sit on ``div``, the upper inner node, as a second
+   pole: computed at nominal values, vcm carries 0.031 of a 1 MHz ripple
+   on vdd, against 0.128 with vcm's capacitors alone, because the outputs
+   are reset to vcm and that ripple reaches both of them. The string draws
+   10 uA at tt.
 
 vcm precharge
-   After power-up MP22 charges C7 (0.2 pF) with Iref/12. Until ``ready``
+   After power-up MP22 charges C7 (0.4 pF) with Iref/12. Until ``ready``
    crosses the threshold of the first of four inverters, MP25 and MN25
    connect a second divider of two 20 kohm rppd resistors (R6 and R7)
-   across the supply, which pulls vcm to vdd/2 with a time constant of
-   about 0.15 us. With C7 at 1.35 pF the precharge ended 1.5 us (ff_hot)
-   to 4.9 us (ss_cold) after the supply ramp. It has not been timed again
-   since C7 became 0.2 pF. It draws 27 to 33 uA while it lasts. The four
-   inverters open both switches within a nanosecond of each other. MP25
-   is twice as wide as MN25, so its larger junction charge and its higher
-   on-resistance leave vcm within about 1 mV when the switches open.
+   across the supply, which pulls vcm to vdd/2, and MP29 and MN29 connect
+   10 kohm (R8) from vdd and 30 kohm (R9) to vss to ``div``, which holds it
+   at 3/4 of vdd against R2 and R3. Each pair has its own header and
+   footer, so once they open no precharge resistor joins two divider
+   nodes. In copies of the function bench (1 us ramp from 0, reltol 1e-3) it runs from
+   0.29 to 1.76 us at tt, 0.48 to 2.57 us at ss_cold and 0.01 to 1.03 us at
+   ff_hot. It draws about 60 uA while it lasts. The four inverters open
+   the switches within a nanosecond of each other. MP25 is twice as wide
+   as MN25, so its larger junction charge and its higher on-resistance
+   leave vcm within about 1 mV when the switches open. After that vcm
+   moves to its loaded value (the output and SAR resets draw on it) with a
+   time constant of about 1.2 us, which sets the ready time.
 
 Use
 ---
@@ -282,10 +291,11 @@ out and ends ngspice with exit code 1.
 The reference reaches 90% before vdd reaches its final value on both
 ramps, except on the 1 us ramp at ss_cold, where it arrives 1 ns after
 (the supply row is read from the printed ``t_ref_a`` and ``t_ref_b``). vbn
-and vbp follow their replicas within about 0.6 us at every corner. vcm is
-held by the precharge until it ends, which at ss_cold is 4.9 us after the
-ramp, and it is within about 1 mV from well before then. Allow 1 us after
-power-up before vbn and vbp are final and 5 us before vcm is.
+and vbp follow their replicas within about 0.6 us at every corner. These
+start-up runs predate the second pole on ``div``. vcm is held by the
+precharge until it ends and then settles to its loaded value; the function
+bench reads the time until vbn, vbp and vcm stay within 1 mV, plus 30
+amplifications (``ready_us``, 5.73 us after a 1 us ramp at ss_cold).
 
 The same bench run on the first-cut netlist without MS3 failed at ss_cold, because the
 zero-current start never leaves that state. At tt and ff_hot the leakage

@@ -139,9 +139,9 @@ def test_garbled_file_fails():
 
 
 def test_function_reads_the_settled_record(tmp_path):
-    cycles = 252
+    cycles = sampled.FUNCTION_RECORD[-1] + 2
     index = np.arange(cycles)
-    position = index - 211
+    position = index - (sampled.FUNCTION_RECORD[0] + 1)
     settled = position >= 0
     tone = 0.1 * np.sin(2 * np.pi * position / 40) + 0.001 * np.sin(2 * np.pi * 3 * position / 40)
     difference = np.where(settled, tone, 0.5 * (-1.0) ** index)
@@ -608,9 +608,10 @@ def test_function_record_before_ready_fails(tmp_path):
         "v(sarn)": lambda t: 0.6 + 0 * t,
         "v(vcm)": lambda t: 0.6 + 0 * t,
         "v(vdd)": lambda t: 1.2 + 0 * t,
-        "v(xdut.vbn)": lambda t: 0.4 - 0.05 * (t < 4.7e-6),
+        # vbn settles 0.3 us before the record, so the 30 amplifications after it run into the record
+        "v(xdut.vbn)": lambda t: 0.4 - 0.05 * (t < sampled.FUNCTION_RECORD[0] * sampled.PERIOD - 0.3e-6),
         "v(xdut.vbp)": lambda t: 0.8 + 0 * t,
-    }, 252)
+    }, sampled.FUNCTION_RECORD[-1] + 2)
     with pytest.raises(sampled.MeasureError):
         sampled.bench_function(columns)
 

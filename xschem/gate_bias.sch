@@ -3,7 +3,8 @@ G {}
 K {}
 V {}
 S {* Start the precharge chain in its idle state. From an all-zero guess the operating point met a singular matrix.
-.nodeset v(pre)=0 v(rdb)=0}
+* Guess the divider at its 1.2 V ratios. With 40 pF on div, gain and se_psrr at ss_cold met a singular matrix at tap without it.
+.nodeset v(pre)=0 v(rdb)=0 v(div)=0.9 v(vcm)=0.6 v(tap)=0.3 v(topd)=0.9 v(botd)=0.9}
 E {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=vctl}
 C {opin.sym} -200 -360 0 0 {name=p2 lab=vbn}
@@ -377,10 +378,10 @@ C {lab_pin.sym} 6270 -30 0 1 {name=l374 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6230 0 0 0 {name=l375 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6270 0 0 1 {name=l376 sig_type=std_logic lab=vdd}
 T {Iref/12 into C7} 6190 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6250 250 0 0 {name=C7 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6250 250 0 0 {name=C7 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 6250 220 0 0 {name=l377 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 6250 280 0 0 {name=l378 sig_type=std_logic lab=vss}
-T {1.35 pF, precharge ends 1.5 us\n(ff_hot) to 4.9 us (ss_cold) after the ramp} 6190 295 0 0 0.2 0.2 {}
+T {0.4 pF, precharge ends 1.03 us (ff_hot)\nto 2.57 us (ss_cold) after a 1 us ramp starts} 6190 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6500 0 0 0 {name=MP26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -470,3 +471,54 @@ C {lab_pin.sym} 6270 530 0 1 {name=l401 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6230 500 0 0 {name=l402 sig_type=std_logic lab=start}
 C {lab_pin.sym} 6270 500 0 1 {name=l403 sig_type=std_logic lab=vss}
 T {holds ready low while the reference is off,\nso the precharge has one DC state} 6190 545 0 0 0.2 0.2 {}
+T {second pole of the vcm filter on div} 3040 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3100 600 0 0 {name=C8 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 570 0 0 {name=l1001 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3100 630 0 0 {name=l1002 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3300 600 0 0 {name=C9 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 570 0 0 {name=l1003 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3300 630 0 0 {name=l1004 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3500 600 0 0 {name=C10 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 570 0 0 {name=l1005 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3500 630 0 0 {name=l1006 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 600 0 0 {name=C11 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 570 0 0 {name=l1007 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3700 630 0 0 {name=l1008 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3100 850 0 0 {name=C12 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 820 0 0 {name=l1009 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3100 880 0 0 {name=l1010 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3300 850 0 0 {name=C13 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 820 0 0 {name=l1011 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3300 880 0 0 {name=l1012 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3500 850 0 0 {name=C14 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 820 0 0 {name=l1013 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3500 880 0 0 {name=l1014 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 850 0 0 {name=C15 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 820 0 0 {name=l1015 sig_type=std_logic lab=div}
+C {lab_pin.sym} 3700 880 0 0 {name=l1016 sig_type=std_logic lab=vss}
+T {5 pF each: with the vcm caps, 0.031 of a 1 MHz\nripple reaches vcm (0.128 with vcm's alone)} 3040 965 0 0 0.2 0.2 {}
+T {div precharge, its own header and footer} 7990 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8050 0 0 0 {name=MP29 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.12p ad=2.12p ps=13.06u pd=13.06u}
+C {lab_pin.sym} 8070 30 0 1 {name=l1017 sig_type=std_logic lab=topd}
+C {lab_pin.sym} 8070 -30 0 1 {name=l1018 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 8030 0 0 0 {name=l1019 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 8070 0 0 1 {name=l1020 sig_type=std_logic lab=vdd}
+T {as MP25; no path from div\nto vcm once both are off} 7990 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8050 250 0 0 {name=MN29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 8070 220 0 1 {name=l1021 sig_type=std_logic lab=botd}
+C {lab_pin.sym} 8070 280 0 1 {name=l1022 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8030 250 0 0 {name=l1023 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 8070 250 0 1 {name=l1024 sig_type=std_logic lab=vss}
+T {as MN25} 7990 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 8300 0 0 0 {name=R8 w=1u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 -30 0 0 {name=l1025 sig_type=std_logic lab=topd}
+C {lab_pin.sym} 8300 30 0 0 {name=l1026 sig_type=std_logic lab=div}
+T {10 kohm} 8240 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 8300 250 0 0 {name=R9 w=1u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 220 0 0 {name=l1027 sig_type=std_logic lab=div}
+C {lab_pin.sym} 8300 280 0 0 {name=l1028 sig_type=std_logic lab=botd}
+T {30 kohm: 1 to 3 with R8 holds div at\n3/4 vdd against R2 and R3} 8240 295 0 0 0.2 0.2 {}

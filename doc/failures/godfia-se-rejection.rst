@@ -31,8 +31,32 @@ Attempts
      start file of that run failed one tt sample without the buffer too. The buffer was
      therefore taken out again.
 
+  3. A second pole on the divider: 40 pF of cap_cmim (eight 5 pF plates) from the upper
+     divider node ``div`` to vss, so that vcm carries 0.031 of a 1 MHz ripple at nominal
+     resistance and capacitance instead of 0.128 (computed for the RC ladder). No buffer, so the
+     operating point keeps its old form. ``div`` gets its own precharge pair, 10 kohm from a
+     header and 30 kohm to a footer, which holds it at 3/4 of vdd while vcm is held at vdd/2, and
+     C7 grows from 0.2 to 0.4 pF so that the precharge lasts past the end of a 1 us ramp at
+     ff_hot (it ended at 0.59 us before, 1.03 us now).
+
+     Two first cuts failed in copies of the function bench. The first made the precharge one
+     chain of four 10 kohm resistors from ``top`` through ``div``, vcm and the tap to ``bot``; its
+     inner resistors stayed across R3 and R4 after the precharge, and vcm settled 11 to 67 mV
+     above vdd/2. The second hung the new pair on the existing precharge nodes ``top`` and
+     ``bot``, which joined ``div`` and vcm through R6 and R7 once the switches opened, and vcm
+     settled 89 to 118 mV above vdd/2. In both the tap, the steering reference, moved with it.
+     The pair now has its own header and footer (MP29, MN29), so each precharge resistor hangs
+     from one divider node only.
+
+     Runs (``signoff sim``, extracted core, schematic gate_bias): se_psrr gave 21.42 dB at tt and
+     23.04 dB at ff_hot, with a peer current ratio of 0.998 at tt. The function bench gave ready
+     times of 3.78 us (tt) and 5.73 us (ss_cold) after the ramp, against 2.03 and 3.58 us before,
+     because vcm now settles from the precharge with a time constant of about 1.2 us instead of
+     0.6 us. Its record therefore moves from cycles 210 to 249 to cycles 310 to 349. Gain,
+     cmloop and two psrr samples at ss_cold were within the scatter of the runs before.
+
 Fix
-  Not fixed. The row stays in ``signoff/pending`` with 18.96 dB. The buffer meets the row with
-  8 dB to spare, so the remaining work is an operating point that the whole circuit reaches at
-  every mismatch sample with it, for example a DC path that sets vcm during the operating point
-  and opens at the first clock edge.
+  The second pole (attempt 3) is in the design, and the row is met at tt with 1.42 dB to spare,
+  short of the 3 dB margin that was aimed for. The vcm path is no longer the whole of the
+  single-ended ripple: cutting vcm's ripple by four gave 2.5 dB, where the buffer of attempts 1
+  and 2 gave 8 to 9 dB, so another path, not yet read, carries the rest.
