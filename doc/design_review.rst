@@ -391,7 +391,7 @@ findings of that reading.
        failed for mismatch samples, so it is not in the design. A second filter pole instead,
        40 pF on the upper divider node with its own precharge pair, leaves vcm 0.031 of a 1 MHz
        ripple (computed at nominal values) and gave 21.42 dB at tt; the ready time grew to
-       5.73 us at ss_cold (see *Single-ended rejection short of the peer advantage*). Not
+       6.10 us at ss_cold (clean-clone run on c260fb2) (see *Single-ended rejection short of the peer advantage*). Not
        reviewed by a fresh reviewer: it adds capacitance to the divider, which the plan's
        change for this finding names, and changes no block's function.
      - se_psrr at tt (row ``se_rejection_advantage``); function ready time at every corner.

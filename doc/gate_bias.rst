@@ -295,7 +295,7 @@ and vbp follow their replicas within about 0.6 us at every corner. These
 start-up runs predate the second pole on ``div``. vcm is held by the
 precharge until it ends and then settles to its loaded value; the function
 bench reads the time until vbn, vbp and vcm stay within 1 mV, plus 30
-amplifications (``ready_us``, 5.73 us after a 1 us ramp at ss_cold).
+amplifications (``ready_us``, 6.10 us after a 1 us ramp at ss_cold in the clean-clone run on c260fb2).
 
 The same bench run on the first-cut netlist without MS3 failed at ss_cold, because the
 zero-current start never leaves that state. At tt and ff_hot the leakage

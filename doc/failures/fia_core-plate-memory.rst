@@ -41,7 +41,9 @@ Attempts
   Both attempts were gain benches on copies of the decks at ss_cold and tt, extracted core.
 
 Fix
-  Not fixed. The row stays in ``signoff/pending`` with 1.13% (ss_cold), the best figure of a
+  Not fixed. The clean-clone run on c260fb2, after the second pole on the vcm divider, gives
+  1.06% at ss_cold, 0.22% at tt and 0.09% at ff_hot. The row stays in ``signoff/pending`` with
+  1.06% (ss_cold), the best figure of a
   design that keeps the gate step. The remedy that the runs point to is to reset the gates and
   the outputs while the plates are still shorted, so that the coupled charge goes into the
   short, and to close the track switches only afterwards. That changes the phase generator's

@@ -49,11 +49,15 @@ Attempts
      from one divider node only.
 
      Runs (``signoff sim``, extracted core, schematic gate_bias): se_psrr gave 21.42 dB at tt and
-     23.04 dB at ff_hot, with a peer current ratio of 0.998 at tt. The function bench gave ready
-     times of 3.78 us (tt) and 5.73 us (ss_cold) after the ramp, against 2.03 and 3.58 us before,
+     23.04 dB at ff_hot, with a peer current ratio of 0.998 at tt. The function bench, run to cycle
+     311, gave ready times of 3.78 us (tt) and 5.73 us (ss_cold) after the ramp, against 2.03 and 3.58 us before,
      because vcm now settles from the precharge with a time constant of about 1.2 us instead of
-     0.6 us. Its record therefore moves from cycles 210 to 249 to cycles 310 to 349. Gain,
-     cmloop and two psrr samples at ss_cold were within the scatter of the runs before.
+     0.6 us. Its record therefore moves from cycles 210 to 249 to cycles 310 to 349. Gain at
+     tt, cmloop and two psrr samples at ss_cold were within the scatter of the runs before. With
+     the second pole alone, the operating point of the gain and se_psrr runs at ss_cold failed
+     (singular matrix at the tap); gate_bias now gives div, vcm, the tap and the two
+     new precharge nodes node sets at their 1.2 V ratios. The clean-clone run on c260fb2 then
+     gave 21.42 dB at tt and ready times of 3.78, 6.10 and 6.00 us (tt, ss_cold, ff_hot).
 
 Fix
   The second pole (attempt 3) is in the design, and the row is met at tt with 1.42 dB to spare,

@@ -38,33 +38,32 @@ specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ff_hot: 1.32 V, 85 C). A
 corner at which the specification does not hold the row. Every unmet row stands in
 `signoff/pending` with its reason.
 
-Run: `.ci/run` on a clean clone of commit 21ce260 with an empty HOME and the shared folder beside
+Run: `.ci/run` on a clean clone of commit c260fb2 with an empty HOME and the shared folder beside
 it. It passed (exit 0), `signoff/fia_core.toml` ended SIGNOFF PASS and `signoff/godfia.toml`
-ended SIGNOFF OPEN (13 of 26 spec items met, faults 2 of 2). Every figure below equals the
-previous clean-clone run on d4b6299 to the printed digit, because the circuit did not change.
-PSRR rows give the worst of eight fixed-seed mismatch samples.
+ended SIGNOFF OPEN (14 of 26 spec items met, faults 2 of 2). PSRR rows give the worst of eight
+fixed-seed mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Maximum-setting gain (gain4) | at least 15 dB | 20.85 dB | 20.43 dB | 20.94 dB | met |
+| Maximum-setting gain (gain4) | at least 15 dB | 20.86 dB | 20.43 dB | 20.95 dB | met |
 | Smallest gain step | at least 2.5 dB | 3.03 dB | 3.24 dB | 2.98 dB | met |
-| Largest gain step | at most 6.5 dB | 3.27 dB | 3.68 dB | 3.25 dB | met |
-| Differential PSRR, 1 MHz ripple | at least 42 dB | 61.3 dB | 51.1 dB | 65.0 dB | met |
-| Single-ended rejection advantage over the peer | at least 20 dB | 18.96 dB | | | pending |
-| Peer current over amplifier current | 0.9 to 1.1 | 1.000 | | | met |
+| Largest gain step | at most 6.5 dB | 3.27 dB | 3.66 dB | 3.25 dB | met |
+| Differential PSRR, 1 MHz ripple | at least 42 dB | 61.0 dB | 51.7 dB | 68.3 dB | met |
+| Single-ended rejection advantage over the peer | at least 20 dB | 21.42 dB | | | met |
+| Peer current over amplifier current | 0.9 to 1.1 | 0.998 | | | met |
 | Power at 40 MHz, maximum gain | at most 300 uW | 195.2 uW | | | met |
-| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 72.2 dB | 67.5 dB | 73.7 dB | met |
-| Output common-mode error | at most 60 mV | 4.3 mV | 17.7 mV | 3.4 mV | met |
+| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 72.1 dB | 67.4 dB | 73.9 dB | met |
+| Output common-mode error | at most 60 mV | 5.1 mV | 18.6 mV | 3.4 mV | met |
 | Loop settling from 100 mV | at most 60 cycles | 10 | no record | no record | pending |
-| Loop overshoot | at most 25% | 11.0% | no record | no record | pending |
-| Loop residual output common mode (own row) | at most 30 mV | 4.0 mV | 17.8 mV | 3.2 mV | met |
+| Loop overshoot | at most 25% | 10.7% | no record | no record | pending |
+| Loop residual output common mode (own row) | at most 30 mV | 4.7 mV | 18.1 mV | 3.3 mV | met |
 | Gate-bias start-up | at most 5 us | 0.177 us | 0.294 us | 0.117 us | met |
 | Track request: phases against trk | 0 errors | 0 | 0 | 0 | met |
-| Track request: first sample after idle runs | at most 0.5 dB | 0.006 dB | 0.050 dB | 0.004 dB | met |
-| Gate common-mode step at the fall of phi1 | at most 10 mV | 27.4 mV | 6.1 mV | 26.8 mV | pending |
-| Memory of the previous sample, 30 mV step | at most 0.5% | 0.21% | 1.13% | 0.09% | pending |
-| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.3 dB | 56.6 dB | 63.7 dB | met |
-| Maximum gain at tt (stretch) | at least 18 dB | 20.85 dB | | | met |
+| Track request: first sample after idle runs | at most 0.5 dB | 0.013 dB | 0.053 dB | 0.017 dB | met |
+| Gate common-mode step at the fall of phi1 | at most 10 mV | 27.3 mV | 5.9 mV | 26.7 mV | pending |
+| Memory of the previous sample, 30 mV step | at most 0.5% | 0.22% | 1.06% | 0.09% | pending |
+| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.0 dB | 56.1 dB | 63.9 dB | met |
+| Maximum gain at tt (stretch) | at least 18 dB | 20.86 dB | | | met |
 | Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.80 dB | 21.90 dB | 19.92 dB | met |
 | Noise, THD, model agreement, logic, flow | | | | | not built, pending |
 
@@ -72,40 +71,63 @@ The core-alone gains come from the sign-off of the redrawn core (8 fingers per d
 loop change. The function figure is the SNDR of a transient, in which ngspice devices make no
 noise, so it holds distortion, settling and numerical error only. The SNDR including noise will
 come from the model, which is not built yet. The function bench ramps the supply in 1 us and
-reads its record in cycles 210 to 249 only if the amplifier is ready by then (the bias nodes and
-vcm within 1 mV of their final values, then 30 amplifications).
+reads its record in cycles 310 to 349 only if the amplifier is ready by then (the bias nodes and
+vcm within 1 mV of their final values, then 30 amplifications). The ready times of this run are
+3.78, 6.10 and 6.00 us after the ramp (tt, ss_cold, ff_hot), against 2.03, 3.58 and 3.58 us
+before the second pole on the vcm divider (see *Single-ended rejection short of the peer
+advantage*): vcm now settles from its precharge with a time constant of about 1.2 us.
 
 The common-mode loop nulls the output common mode against vcm at the end of amplification. Held
-at the bottom of its range, it starts the reservoir midpoint 108.7 mV from vdd/2 at tt but only
-96.6 and 87.6 mV at ss_cold and ff_hot on the extracted core, so the two loop rows have a record
+at the bottom of its range, it starts the reservoir midpoint 110.3 mV from vdd/2 at tt but only
+97.9 and 89.7 mV at ss_cold and ff_hot on the extracted core, so the two loop rows have a record
 at tt only (see *Common-mode loop*).
 
-CPU time of that run. `.ci/run` printed `ci: CPU time 402.4 minutes` (user and system time of
-the script and everything it ran) for a wall time of 66 minutes on 8 cores. That is far over the
-budget of 150 CPU-minutes, so a 2-core machine would need over three hours, and the budget stands
-open in `signoff/pending`. The table gives each bench's runs as wall time per run with eight runs
-in parallel on 8 cores. Per cycle this is 1.1 to 1.4 times the time of the earlier run on
-d4b6299, on a machine of the same kind.
+CPU time of that run. `.ci/run` printed `ci: CPU time 251.5 minutes` (user and system time of
+the script and everything it ran) for a wall time of 38 minutes on 8 cores. The run before these
+changes (21ce260) took 402.4 CPU-minutes and 66 minutes. 251.5 is still over the budget of 150
+CPU-minutes, and a 2-core machine would need about two hours, so the budget stands open in
+`signoff/pending`. The 24 psrr runs alone take 7834 s of wall time with eight runs in parallel,
+about 130 of the 251.5 CPU-minutes, at reltol 1e-4, which the paired runs below keep for that
+bench. The table gives each bench's runs as wall time per run with eight runs in parallel on
+8 cores.
 
-| Bench | Runs | Cycles per run | Longest run | All runs | CPU-seconds per cycle |
-|---|---|---|---|---|---|
-| gain | 3 | 64 | 398 s | 1114 s | 5.8 |
-| psrr | 24 | 80 | 506 s | 11562 s | 6.0 |
-| psrr10 | 3 | 80 | 491 s | 1406 s | 5.9 |
-| se_psrr | 1 | 123 | 966 s | 966 s | 7.9 |
-| function | 3 | 251 | 1453 s | 4303 s | 5.7 |
-| cmloop | 3 | 80 | 586 s | 1693 s | 7.1 |
-| track | 3 | 106 | 595 s | 1618 s | 5.1 |
-| startup | 3 | | 8 s | 19 s | |
-| all benches | 43 | | | 22682 s (378 min) | |
+| Bench | Runs | Cycles per run | reltol | Print step | Longest run | All runs | Seconds per cycle |
+|---|---|---|---|---|---|---|---|
+| gain | 3 | 64 | 1e-4 | 0.25 ns | 424 s | 1229 s | 6.4 |
+| psrr | 24 | 57 | 1e-4 | 1 ns | 361 s | 7834 s | 5.7 |
+| psrr10 | 3 | 57 | 1e-4 | 1 ns | 357 s | 1012 s | 5.9 |
+| se_psrr | 1 | 123 | 1e-4 | 1 ns | 786 s | 786 s | 6.4 |
+| function | 3 | 351 | 1e-3 | 1 ns | 855 s | 2385 s | 2.3 |
+| cmloop | 3 | 80 | 1e-3 | 1 ns | 201 s | 577 s | 2.4 |
+| track | 3 | 106 | 1e-3 | 1 ns | 215 s | 627 s | 2.0 |
+| startup | 3 | | 1e-4 | | 12 s | 24 s | |
+| all benches | 43 | | | | | 14474 s (241 min) | |
 
-The planted faults took another 482 s of wall time. Two ways to cut the time were measured and
-not kept. reltol 3e-4 on the psrr bench ran 1.4 times faster, but in a paired run of two samples
-per corner (57-cycle record, extracted core) it moved psrr_diff_db by -0.7, -6.1, -0.4, -0.7,
-+2.5 and +1.4 dB (tt, tt, ss_cold, ss_cold, ff_hot, ff_hot), more than a tenth of the margins.
-Shorter records (psrr 57 cycles with the ripple recorded first, psrr10 37, track 84) needed a
-fuller defined start, which made the operating point fail for mismatch samples (see *Operating
-point of the whole circuit*), and were taken back with it.
+The planted faults took another 190 s of wall time (the steering fault reruns cmloop, now at
+reltol 1e-3).
+
+What changed, and the paired runs behind it (`signoff sim`, extracted core; "before" is the
+committed setting):
+
+| Change | Bench | Figures before and after | Kept |
+|---|---|---|---|
+| Print step 0.25 to 1 ns (the largest time step) | psrr, 80 cycles, 2 samples at tt and ss_cold | 67.60 to 67.63, 63.69 to 63.69, 54.32 to 54.40, 54.37 to 54.47 dB | yes |
+| Print step 0.25 to 1 ns | cmloop, tt and ss_cold | residual 4.0 to 4.05, 17.8 to 17.71 mV | yes |
+| Print step 0.25 to 1 ns | se_psrr, tt | advantage 18.96 to 19.02 dB, current ratio 1.000 to 0.9995 | yes |
+| Print step 0.25 to 1 ns | gain, three corners | memory_pct 1.13 to 0.96% at ss_cold and 0.21 to 0.18% at tt, more than a tenth of the tt margin | no |
+| psrr and psrr10 records of 57 cycles, held levels at cycles 3 to 12, ripple recorded over 16 to 55 | psrr, 2 samples at tt and ss_cold, both at 1 ns | 67.63 to 68.32, 63.69 to 61.81, 54.40 to 54.21, 54.47 to 56.38 dB; the gain read early is 0.3 and 0.5 dB lower at tt | yes |
+| The same | psrr10, three corners | 62.3 to 62.0, 56.6 to 56.1, 63.7 to 63.8 dB | yes |
+| reltol 1e-4 to 1e-3, both at 1 ns | function, three corners | SNDR 71.78 to 69.00, 66.77 to 65.83, 73.81 to 71.47 dB (tenths of margin 3.2, 3.3, 4.0); output common mode 4.31 to 5.28, 17.66 to 18.49, 3.31 to 3.95 mV | yes |
+| reltol 1e-4 to 1e-3, both at 1 ns | cmloop, tt and ss_cold | residual 4.05 to 4.84 and 17.71 to 18.21 mV; settling 10 to 10 cycles, overshoot 10.9 to 10.5% at tt | yes |
+| reltol 1e-4 at 0.25 ns to 1e-3 at 1 ns | track, three corners | idle gain error 0.006 to 0.006, 0.050 to 0.052, 0.004 to 0.005 dB; no phase errors | yes |
+| reltol 3e-4 | psrr, 2 samples per corner | -0.7, -6.1, -0.4, -0.7, +2.5 and +1.4 dB | no |
+| Trapezoidal integration in place of gear | psrr, 2 samples at tt | 68.32 to 68.41 and 61.81 to 65.64 dB | no |
+| SAR network with ideal bootstraps (one kit nmos per switch, gate from a controlled source) | psrr, 2 samples at tt and ss_cold | gain up by 0.45 to 0.81 dB, psrr moved by -2.2 to +2.1 dB (see *The SAR network opens after the output reset has started*) | no |
+| First track run of 13 cycles in place of 35 | track, three corners at reltol 1e-3 | idle gain error 0.385 and 0.410 dB at tt and ss_cold, because the gain is still rising for about 35 cycles after the operating point | no |
+
+A tighter step (reltol 7e-5) on the psrr bench moved the two tt samples by -0.9 and -1.1 dB and
+made the operating point fail for one ss_cold sample, so a psrr figure at reltol 1e-4 carries
+about a decibel of numerical error of its own.
 
 The times are read from the run folders' file times and are approximate.
 
@@ -118,13 +140,20 @@ reservoir array with its switch row on the right. The picture is generated by `m
 
 ## Starting godfia in your bench
 
-The benches give the phase generator's latch a node set in its phase-1 state (the `.nodeset` line
-of any bench in `benches/`, for an instance named `xdut`). ngspice then reaches the operating
-point by gmin stepping, and for some mismatch samples only by its transient fallback, which
-signoff reports as a note. A fuller start file that also named the reference, vctl and the
-detector holds made the operating point fail for one of eight tt mismatch samples and is not
-used. If your bench cannot find an operating point, start from power-up instead: ramp vdd with
-`uic` as `benches/function.sp` does, and read samples only after the ready time that it prints.
+The benches give the phase generator's latch a node set in its phase-1 state (the `.nodeset` line of
+any bench in `benches/`, for an instance named `xdut`). ngspice then reaches the operating point by
+gmin stepping, and for some mismatch samples only by its transient fallback, which signoff reports
+as a note. gate_bias carries its own node sets for the precharge chain and for the three divider
+nodes at their 1.2 V ratios; without the divider's, the gain and se_psrr runs at ss_cold met a
+singular matrix once the second filter pole was added. An operating-point check ran the gain, psrr,
+psrr10, se_psrr, cmloop and track decks cut to 20 ns at every corner with eight mismatch samples
+(138 runs, before the function record moved). None failed: six tt runs reached the operating point
+through the transient fallback, 126 by dynamic gmin stepping, and six printed neither line (the one
+of them that was read had gone past both kinds of gmin stepping). A fuller start file that also
+named the reference, vctl and the detector holds made the operating point fail for one of eight tt
+mismatch samples and is not used. If your bench cannot find an operating point, start from power-up
+instead: ramp vdd with `uic` as `benches/function.sp` does, and read samples only after the ready
+time that it prints.
 
 ## Quick start
 
