@@ -401,8 +401,10 @@ findings of that reading.
      - serious
      - Found in the step run: after phi2 falls the outputs run on without the SAR load, and
        they and the output and gate resets couple into the plates while they track, which
-       the track path cannot settle at ss_cold. Two attempts did not meet the row without a
-       larger gate step. See the note *The input plates carry the previous sample*.
+       the track path cannot settle at ss_cold. Three attempts did not meet the row without a
+       larger gate step; the third, a phase-1 short of the inverter source nodes that stops
+       the run-on, still left 0.93% (1.06% without it in the clean-clone run on c260fb2). See
+       the note *The input plates carry the previous sample*.
      - Gain bench (row ``sample_memory``), pending.
 
 Review of the vcm buffer

@@ -38,7 +38,19 @@ Attempts
      the track switches close, and the short now closes before phi2, so the gain of the lowest
      setting rose by 3 dB and the smallest step fell to 2.56 dB at tt. Not kept.
 
-  Both attempts were gain benches on copies of the decks at ss_cold and tt, extracted core.
+  3. A short between the inverter source nodes (srct to srcb, a tg_switch of 2 um nmos and 2 um
+     pmos) in phase 1, so that the inverters stop driving the outputs once the reservoir is cut
+     off and the run-on after phi2 no longer grows with the sample. Driven by phi1e, memory
+     fell from 1.06% to 0.95% at ss_cold and from 0.22% to 0.20% at tt, but the gate step at
+     ss_cold rose from 5.9 to 13.5 mV. Driven by phi1, which rises earlier, memory was 0.93%
+     at ss_cold and 0.22% at tt, the gate step at tt fell from 27.3 to 18.2 mV, and the gate
+     step at ss_cold rose to 22.0 mV. Power at tt rose from 195.2 to 198.0 and 205.5 uW. Not
+     kept: memory stays far above 0.5%, so the run-on is not the main carrier at ss_cold, and
+     the gate-step row gets worse at ss_cold.
+
+  The first two attempts were gain benches on copies of the decks at ss_cold and tt, extracted
+  core. The third was a copy of the gain runs of the clean-clone run on c260fb2 (same corners,
+  extracted core), each compared with that run's figures.
 
 Fix
   Not fixed. The clean-clone run on c260fb2, after the second pole on the vcm divider, gives
