@@ -85,7 +85,8 @@ at tt only (see *Common-mode loop*).
 CPU time of that run. `.ci/run` printed `ci: CPU time 251.5 minutes` (user and system time of
 the script and everything it ran) for a wall time of 38 minutes on 8 cores. The run before these
 changes (21ce260) took 402.4 CPU-minutes and 66 minutes. A second clean-clone run, on 9949e4c
-(text changes only), gave the same figures and printed 264.7 CPU-minutes for 42 minutes, which
+(text changes only), gave the same gain, PSRR, function, common-mode, memory and gate-step figures
+and printed 264.7 CPU-minutes for 42 minutes, which
 shows how much the CPU figure varies between runs. 251.5 is still over the budget of 150
 CPU-minutes, and a 2-core machine would need about two hours, so the budget stands open in
 `signoff/pending`. The 24 psrr runs alone take 7834 s of wall time with eight runs in parallel,
