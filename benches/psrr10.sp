@@ -33,7 +33,8 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
 + v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
-.option klu method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3: in a paired run against 1e-4 no corner moved by a tenth of its margin
+.option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vdd) v(inp) v(inn)
 tran 1n 1.405u

@@ -40,7 +40,8 @@ xpsar peer_outp peer_outn peer_sarp peer_sarn smp smpb rst rstb vcm vdd 0 sar_lo
 .nodeset v(phi1)={vdd} v(xdut.phi1e)={vdd} v(xdut.phi2b)={vdd} v(smpb)={vdd}
 + v(xdut.phi1b)=0 v(xdut.phi1eb)=0 v(xdut.phi2)=0 v(smp)=0
 
-.option klu method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3: in a paired run against 1e-4 the advantage moved 0.11 dB, under a tenth of its margin
+.option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(peer_sarp) v(peer_sarn) v(vdd) v(vdd_s) v(inp) v(inn) i(vipeer)
 
