@@ -368,10 +368,13 @@ def bench_gain(columns):
 def supply_rejection(columns, ripple_bin):
     gain = held_gain(columns, PSRR_HOLD, PSRR_STEP)
     supply_gain = ripple_gain(columns, ripple_bin, "v(sarp)", "v(sarn)")
+    # whole ripple periods average out, so the record's mean is the output offset
+    offset = np.mean(differential(columns, RIPPLE_RECORD + 1, READ_OUT, "v(sarp)", "v(sarn)")) / gain
     return {
         "gain_db": 20 * np.log10(gain),
         "supply_gain_db": 20 * np.log10(supply_gain),
         "psrr_diff_db": 20 * np.log10(gain / supply_gain),
+        "offset_mv": offset * 1e3,
     }
 
 

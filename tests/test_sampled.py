@@ -401,6 +401,8 @@ def test_psrr_known_answer(tmp_path, bench, frequency):
     assert figures["gain_db"] == pytest.approx(20 * np.log10(7.0), abs=1e-6)
     assert figures["supply_gain_db"] == pytest.approx(20 * np.log10(4e-3), abs=1e-4)
     assert figures["psrr_diff_db"] == pytest.approx(20 * np.log10(7.0 / 4e-3), abs=1e-4)
+    # 3 mV at the output over a gain of 7
+    assert figures["offset_mv"] == pytest.approx(3.0 / 7.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("shift", [-1, 1])
