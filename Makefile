@@ -9,7 +9,7 @@ RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png test signoff sim $(RUNS) track-idle-gain input-cm-step crossings clean
+.PHONY: all netlists layout layout-png test signoff sim logic flow $(RUNS) track-idle-gain input-cm-step crossings clean
 
 all: netlists
 
@@ -40,6 +40,14 @@ signoff: netlists
 # one bench at one corner while designing: make sim BENCH=gain CORNER=tt
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# gain-control logic: the self-checking testbench and the reset test, then the stock flow
+logic:
+	tb/run.sh bench
+	tb/run.sh reset
+
+flow:
+	flow/run.sh
 
 # design-review runs at every corner, recorded in doc/; the deck is the target with underscores
 $(RUNS): netlists
