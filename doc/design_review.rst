@@ -66,7 +66,8 @@ fix taken into the design and the run or test that covers it in this project. A 
      - The gain code could change before phi1 rose.
      - minor
      - The gain register is clocked by phi1, which ``phase_gen`` brings out as a port.
-     - Not built: the gain-control logic and its mode-change transient are listed in
+     - The gain-control testbench changes the inputs away from the rise of phi1 and checks
+       every output after every rise. The mode-change transient is not built and is listed in
        ``signoff/pending``.
    * - 8
      - A clock pause lets vctl drift.

@@ -65,7 +65,12 @@ fixed-seed mismatch samples.
 | Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.0 dB | 56.1 dB | 63.9 dB | met |
 | Maximum gain at tt (stretch) | at least 18 dB | 20.86 dB | | | met |
 | Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.80 dB | 21.90 dB | 19.92 dB | met |
-| Noise, THD, model agreement, logic, flow | | | | | not built, pending |
+| Noise, THD, model agreement | | | | | not built, pending |
+
+The gain-control logic, its two testbenches and its stock-flow run are not part of the run above.
+Their figures (0 failures, 0 unknown outputs, slack of 0.392 ns slow and 0.102 ns fast with a 5%
+derate, 0 route violations) come from `signoff sim` runs on 780cc6b, recorded in *Gain-control
+logic*, section Results.
 
 The core-alone gains come from the sign-off of the redrawn core (8 fingers per device) before the
 loop change. The function figure is the SNDR of a transient, in which ngspice devices make no
@@ -195,6 +200,7 @@ While designing, run one bench at one corner with
 | `xschem/` | the leaf schematics, one block each |
 | `circuits/` | netlists written from the schematics by `make netlists`, and the hand-written top level `godfia.spice` |
 | `layout/` | the Magic script that draws `fia_core` |
+| `rtl/`, `tb/`, `flow/` | the gain-control logic, its testbenches and runner, and its stock-flow script and settings |
 | `benches/` | the sign-off benches, the SAR network, the peer and the sampled-output measurement |
 | `runs/` | design runs outside sign-off, started by make targets and recorded in `doc/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
@@ -213,6 +219,7 @@ While designing, run one bench at one corner with
 | `make bias-cm-step` | recovery of vbn and vbp after input common-mode steps | `doc/gate_bias.rst` |
 | `make crossings` | each block's shortest bench at the crossings of the corners | `doc/crossings.rst` |
 | `make layout`, `make layout-png` | the drawn core and its picture | `doc/fia_core.rst` |
+| `make logic`, `make flow` | the gain-control testbenches, and the logic through the stock flow | `doc/gain_ctrl.rst` |
 
 ## Tools
 
