@@ -1,4 +1,4 @@
-* godfia cmloop: common-mode loop released from the bottom of its range
+* godfia common-mode loop
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

@@ -1,4 +1,4 @@
-* godfia function: power-up, then a 10 mV 1 MHz tone at maximum gain
+* godfia function
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

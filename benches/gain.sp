@@ -1,4 +1,4 @@
-* godfia gain: the five settings in one transient, each from held input levels
+* godfia gain settings
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

@@ -1,4 +1,4 @@
-* Plain inverter peer for the single-ended supply rejection bench
+* plain inverter peer
 * Pseudo-differential pair of CMOS inverters at the core's channel length, AC coupled through
 * cap_cmim and self-biased at the trip point through a long nmos. The width scale sets the current,
 * which the bench matches to the amplifier's average current.

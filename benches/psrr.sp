@@ -1,4 +1,4 @@
-* godfia psrr: gain from held input levels, then zero input with 20 mV of 1 MHz ripple on the rail
+* godfia differential PSRR at 1 MHz
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

@@ -1,4 +1,4 @@
-* godfia psrr10: gain from held input levels, then zero input with 20 mV of 10 MHz ripple on the rail
+* godfia differential PSRR at 10 MHz
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

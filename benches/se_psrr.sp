@@ -1,4 +1,4 @@
-* godfia se_psrr: amplifier and plain inverter peer on one rippling rail
+* godfia single-ended rejection
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

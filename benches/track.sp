@@ -1,4 +1,4 @@
-* godfia track request: idle runs between amplifications
+* godfia track request
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

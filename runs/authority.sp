@@ -1,4 +1,4 @@
-* godfia loop authority against a held loop-filter voltage
+* godfia loop authority
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

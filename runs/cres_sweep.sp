@@ -1,4 +1,4 @@
-* godfia gain against reservoir size, whole circuit
+* godfia gain against reservoir size
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

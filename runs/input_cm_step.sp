@@ -1,4 +1,4 @@
-* godfia rail-to-rail input common-mode steps
+* godfia input common-mode steps
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

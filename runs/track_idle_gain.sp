@@ -1,4 +1,4 @@
-* godfia gain after idle runs of 10 and 100 cycles
+* godfia gain after idle runs
 .include $ROOT/circuits/fia_core.spice
 .include $ROOT/circuits/tg_switch.spice
 .include $ROOT/circuits/boot_switch.spice

@@ -1,4 +1,4 @@
-"""Render a GDS cell to a PNG with KLayout's Python module and the kit's layer colours.
+"""Layout picture
 
     python3 scripts/layout_png.py build/gds/fia_core.gds doc/fia_core_layout.png
 
