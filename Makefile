@@ -9,7 +9,7 @@ RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png test signoff sim logic flow $(RUNS) track-idle-gain input-cm-step crossings clean
+.PHONY: all netlists layout layout-png test signoff sim logic flow $(RUNS) track-idle-gain input-cm-step power-blocks crossings clean
 
 all: netlists
 
@@ -60,6 +60,11 @@ track-idle-gain: netlists
 	for s in $(SETTINGS); do sed 's/^\.param setting=4/.param setting='$$s'/' runs/track_idle_gain.sp > build/decks/track_idle_gain_$$s.sp; done
 	for s in $(SETTINGS); do echo build/decks/track_idle_gain_$$s.sp ss_cold; done | xargs -P 5 -n 2 scripts/run_deck.sh
 	for s in $(SETTINGS); do python3 benches/sampled.py track_idle --dir build/runs/track_idle_gain_$${s}_ss_cold; done
+
+# supply power of each block at maximum gain, tt, recorded in the datasheet
+power-blocks: netlists
+	python3 runs/power_blocks.py
+	scripts/run_deck.sh build/decks/power_blocks.sp tt
 
 # rail-to-rail input common-mode steps, recorded in doc/gate_bias.rst
 input-cm-step: netlists
