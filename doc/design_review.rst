@@ -54,7 +54,7 @@ fix taken into the design and the run or test that covers it in this project. A 
      - The noise bench had no operating point during amplification.
      - serious
      - Node voltages from the transient held at several instants, .noise at each.
-     - Not built: the noise bench is listed in ``signoff/pending``.
+     - The noise bench (``benches/noise.py``), row ``noise_in``, recorded in *Noise estimate*.
    * - 6
      - The start-up row could pass a reference that never starts.
      - serious
@@ -281,7 +281,8 @@ A second review of the plan worked four cases by hand. Each held for the plan.
      - serious
      - The README states that the function figure is a transient without device noise. The SNDR
        with noise will come from the model, which adds the noise estimate.
-     - Not built: the noise bench and the model are listed in ``signoff/pending``.
+     - The noise bench gives the noise estimate (*Noise estimate*). Not built: the model is
+       listed in ``signoff/pending``.
    * - 29
      - Memory of the previous sample is invisible when every bench holds its input for several
        cycles.

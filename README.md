@@ -65,7 +65,11 @@ fixed-seed mismatch samples.
 | Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.0 dB | 56.1 dB | 63.9 dB | met |
 | Maximum gain at tt (stretch) | at least 18 dB | 20.86 dB | | | met |
 | Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.80 dB | 21.90 dB | 19.92 dB | met |
-| Noise, THD, model agreement, logic, flow | | | | | not built, pending |
+| THD, model agreement, logic, flow | | | | | not built, pending |
+
+The noise estimate (row noise_in) was built after that run, so it is not in the table. It gives
+95.8 uVrms at tt against at most 150, and *Noise estimate* holds its terms and the run that
+made them.
 
 The core-alone gains come from the sign-off of the redrawn core (8 fingers per device) before the
 loop change. The function figure is the SNDR of a transient, in which ngspice devices make no
