@@ -65,12 +65,14 @@ fixed-seed mismatch samples.
 | Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.0 dB | 56.1 dB | 63.9 dB | met |
 | Maximum gain at tt (stretch) | at least 18 dB | 20.86 dB | | | met |
 | Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.80 dB | 21.90 dB | 19.92 dB | met |
-| Noise, THD, model agreement | | | | | not built, pending |
+| THD, model agreement, noise | | | | | not in that run |
 
 The gain-control logic, its two testbenches and its stock-flow run are not part of the run above.
 Their figures (0 failures, 0 unknown outputs, slack of 0.392 ns slow and 0.102 ns fast with a 5%
 derate, 0 route violations) come from `signoff sim` runs on 780cc6b, recorded in *Gain-control
-logic*, section Results.
+logic*, section Results. The noise estimate (row noise_in) was built after that run too. It gives
+95.8 uVrms at tt against at most 150, and *Noise estimate* holds its terms and the run that
+made them.
 
 The core-alone gains come from the sign-off of the redrawn core (8 fingers per device) before the
 loop change. The function figure is the SNDR of a transient, in which ngspice devices make no
