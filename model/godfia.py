@@ -3,6 +3,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 
 # cap_cmim per square micrometre of plate and per micrometre of edge
 CMIM_AREA = 1.5e-15
@@ -112,14 +113,25 @@ def ktc(capacitance, temperature):
     return BOLTZMANN * temperature / capacitance
 
 
-def integration_noise(temperature, excess, gm_over_id, side_charge, share):
-    """Drain noise 4kT * excess * gm integrated onto the load over the amplification, referred
-    to the input through the gain that the same charge gives.
+def integration_noise(side_charge, load_capacitance, gain):
+    """Drain noise integrated onto the load over the amplification, referred to the input.
 
-    Each side delivers side_charge, so the output variance of a side is
-    4kT * excess * (gm / Id) * side_charge / C_load^2, and the differential gain is
-    share * (gm / Id) * 2 * side_charge / C_load. Both sides add, and C_load cancels."""
-    return 2 * BOLTZMANN * temperature * excess / (share ** 2 * gm_over_id * side_charge)
+    In weak inversion each device's drain noise is the shot noise 2qI. A side carries the same
+    current I in its nmos and its pmos, so 4qI acts on the load for the amplification time T,
+    which leaves 2q * side_charge / C_load^2 at each output. Both sides add."""
+    return 4 * ELECTRON * side_charge / (load_capacitance * gain) ** 2
+
+
+def noise_terms(temperature, gate_capacitance, coupling, load_capacitance, sar_capacitance,
+                side_charge, gain):
+    """Input-referred variances of one differential sample: the gate charge frozen when the gates
+    are released, the integration, and the output reset and SAR sampling at the output."""
+    return {
+        "gate": ktc(gate_capacitance, temperature) / coupling ** 2,
+        "integration": integration_noise(side_charge, load_capacitance, gain),
+        "output_reset": 2 * ktc(load_capacitance, temperature) / gain ** 2,
+        "sar": 2 * ktc(sar_capacitance, temperature) / gain ** 2,
+    }
 
 
 def noise_uvrms(terms):

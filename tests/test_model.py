@@ -95,11 +95,18 @@ def test_fit_transfer_fails_on_too_few_or_garbled_levels(inputs, outputs):
 # noise and SNDR
 def test_ktc_and_integration_noise():
     assert np.sqrt(godfia.ktc(1e-12, ROOM)) == pytest.approx(64.36e-6, rel=1e-3)
-    # 2kT / (20 /V x 1 pC)
-    variance = godfia.integration_noise(ROOM, 1.0, 20.0, 1e-12, 1.0)
-    assert np.sqrt(variance) == pytest.approx(20.35e-6, rel=1e-3)
-    # half the share of the input at the gates gives twice the input-referred noise
-    assert np.sqrt(godfia.integration_noise(ROOM, 1.0, 20.0, 1e-12, 0.5)) == pytest.approx(40.7e-6, rel=1e-3)
+    # 4q x 0.25 pC over (0.6 pF x 11)^2
+    variance = godfia.integration_noise(0.25e-12, 0.6e-12, 11.0)
+    assert np.sqrt(variance) == pytest.approx(60.66e-6, rel=1e-3)
+    # twice the gain halves the input-referred noise
+    assert np.sqrt(godfia.integration_noise(0.25e-12, 0.6e-12, 22.0)) == pytest.approx(30.33e-6, rel=1e-3)
+
+
+def test_noise_terms():
+    terms = godfia.noise_terms(ROOM, 1.084e-12, 0.93, 0.6e-12, 0.505e-12, 0.25e-12, 11.0)
+    assert np.sqrt(terms["gate"]) == pytest.approx(66.47e-6, rel=1e-3)
+    assert np.sqrt(terms["output_reset"]) == pytest.approx(10.682e-6, rel=1e-3)
+    assert np.sqrt(terms["sar"]) == pytest.approx(11.643e-6, rel=1e-3)
 
 
 def test_noise_sum_and_sndr():
