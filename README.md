@@ -220,6 +220,7 @@ While designing, run one bench at one corner with
 | `make cres-sweep` | gain of the whole circuit against reservoir size | `doc/fia_core.rst` |
 | `make bias-cm-step` | recovery of vbn and vbp after input common-mode steps | `doc/gate_bias.rst` |
 | `make crossings` | each block's shortest bench at the crossings of the corners | `doc/crossings.rst` |
+| `make power-blocks` | supply power of each block at maximum gain, tt | `doc/datasheet.rst` |
 | `make layout`, `make layout-png` | the drawn core and its picture | `doc/fia_core.rst` |
 | `make logic`, `make flow` | the gain-control testbenches, and the logic through the stock flow | `doc/gain_ctrl.rst` |
 
