@@ -43,8 +43,8 @@ fix taken into the design and the run or test that covers it in this project. A 
        pulsed transconductor integrates it onto the loop filter, and the loop rows are stated
        on the reservoir midpoint.
      - ``make authority`` (``runs/authority.sp``, one-cycle drift against vctl at each corner);
-       the cmloop bench. The planted fault that inverts the steering sign is not built yet and
-       is listed in ``signoff/pending``.
+       the cmloop bench, and the planted fault that inverts the steering sign
+       (``tests/faults/steering_sign_inverted.patch``), which fails row ``cm_loop_residual``.
    * - 4
      - CI time did not close with one transient per gain setting and per psrr part.
      - serious
@@ -60,8 +60,8 @@ fix taken into the design and the run or test that covers it in this project. A 
      - serious
      - Timing against the current of the started reference, a start from the zero-current
        state, and a failed run where the current ends below 90%.
-     - startup bench (``benches/startup.sp``). The planted fault that removes the start-up
-       device is not built yet and is listed in ``signoff/pending``.
+     - startup bench (``benches/startup.sp``), and the planted fault that removes the start-up
+       device (``tests/faults/startup_device_removed.patch``), which fails row ``bias_startup``.
    * - 7
      - The gain code could change before phi1 rose.
      - minor
@@ -281,9 +281,10 @@ A second review of the plan worked four cases by hand. Each held for the plan.
        against the 40 dB row.
      - serious
      - The README states that the function figure is a transient without device noise. The SNDR
-       with noise will come from the model, which adds the noise estimate.
-     - The noise bench gives the noise estimate (*Noise estimate*). Not built: the model is
-       listed in ``signoff/pending``.
+       with noise comes from the model, which adds the noise estimate.
+     - The noise bench gives the noise estimate (*Noise estimate*). The model gives 37.4 dB with
+       that noise for the function bench's 10 mV tone at tt, short of 40 dB, and the datasheet
+       states it (*godfia datasheet*, Electrical characteristics).
    * - 29
      - Memory of the previous sample is invisible when every bench holds its input for several
        cycles.
