@@ -9,7 +9,7 @@ RUNS := ron-sweep gate-bias-op phase-timing authority cres-sweep bias-cm-step
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png test signoff sim logic flow $(RUNS) track-idle-gain input-cm-step crossings clean
+.PHONY: all netlists layout layout-png test signoff sim logic flow $(RUNS) track-idle-gain input-cm-step mode-change clock-pause crossings clean
 
 all: netlists
 
@@ -65,6 +65,25 @@ track-idle-gain: netlists
 input-cm-step: netlists
 	for corner in ss_cold ff_hot; do echo runs/input_cm_step.sp $$corner; done | xargs -P 2 -n 2 scripts/run_deck.sh
 	for corner in ss_cold ff_hot; do python3 benches/sampled.py cm_step --dir build/runs/input_cm_step_$$corner; done
+
+# gain code and track request changed through gain_ctrl at five instants of the cycle, every
+# corner, recorded in doc/mode_change.rst; the rise of phi1 into the cycle, and after an idle
+# cycle, places the changes near it at each corner
+MODE_TIMING_tt := phi1_rise=0.923n phi1_rise_idle=0.513n
+MODE_TIMING_ss_cold := phi1_rise=1.463n phi1_rise_idle=0.804n
+MODE_TIMING_ff_hot := phi1_rise=0.663n phi1_rise_idle=0.371n
+
+mode-change: netlists
+	printf '%s\n' $(foreach corner,$(CORNERS),"$(corner) $(MODE_TIMING_$(corner))") | \
+	  xargs -P 3 -L 1 scripts/run_deck.sh runs/mode_change.sp
+	grep -H -E "gmin stepping completed|source stepping completed|Transient op" build/runs/mode_change_*/run.log
+	for corner in $(CORNERS); do python3 benches/sampled.py mode_change --dir build/runs/mode_change_$$corner || exit 1; done
+
+# the function bench with a 1 ms clock pause at ff_hot, beside the function bench itself, recorded
+# in doc/clock_pause.rst
+clock-pause: netlists
+	printf '%s\n' benches/function.sp runs/clock_pause.sp | xargs -P 2 -I {} scripts/run_deck.sh {} ff_hot
+	python3 benches/sampled.py clock_pause --dir build/runs/clock_pause_ff_hot --reference build/runs/function_ff_hot
 
 # each block's shortest bench once at the crossings of the corners, recorded in doc/crossings.rst
 CROSSINGS := ss_hot ff_lowv ff_cold ss_bcs ff_wcs

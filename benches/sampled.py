@@ -58,6 +58,20 @@ READ_TRK = 6e-9
 READ_PHASE = 18.75e-9
 SETTLED_RUN = 3           # amplified cycles in a row before a sample counts as settled
 
+# mode change: the gain code and trk_req change through gain_ctrl at several instants
+MODE_FIRST = 36              # first cycle read, once the gain has settled after the operating point
+MODE_TOLERANCE_DB = 0.3
+MODE_IDLE_LIMIT = 1e-3       # largest output of an idle cycle
+MODE_RAIL = 0.1              # a logic level within this share of vdd from its rail
+MODE_STIMULUS = ("v(code2)", "v(code1)", "v(code0)", "v(trk_req)")
+MODE_LINES = ("v(g1)", "v(g2)", "v(g3)", "v(g4)", "v(trk)")
+
+# clock pause: the function bench's tone, with the clock stopped and restarted on its grid
+TONE_CYCLES = 40
+PAUSE_TONE_TOLERANCE = 0.01   # share of the tone's output amplitude before the pause
+PAUSE_CM_TOLERANCE = 2e-3
+PAUSE_INPUT_MATCH = 0.01      # share of the input tone
+
 
 class MeasureError(Exception):
     pass
@@ -240,9 +254,8 @@ def ready_time(columns):
     return settled + READY_AMPLIFICATIONS * PERIOD - ramp_end, ramp_end
 
 
-def bench_function(columns):
+def bench_function(columns, cycles=FUNCTION_RECORD):
     ready, ramp_end = ready_time(columns)
-    cycles = FUNCTION_RECORD
     if ramp_end + ready > cycles[0] * PERIOD:
         raise MeasureError(f"the amplifier is ready only {ready * 1e6:.3g} us after the ramp, "
                            f"after the record starts at cycle {cycles[0]}")
@@ -505,6 +518,250 @@ def bench_gate_step(columns):
     return {"gate_step_mv": worst * 1e3}
 
 
+# mode change
+def crossings(columns, name, level):
+    """Every instant at which a vector crosses level, rising and falling, interpolated."""
+    time = column(columns, "time")
+    y = column(columns, name) - level
+    found = np.nonzero(((y[:-1] < 0) & (y[1:] >= 0)) | ((y[:-1] > 0) & (y[1:] <= 0)))[0]
+    instants = time[found] - y[found] * (time[found + 1] - time[found]) / (y[found + 1] - y[found])
+    return instants, y[found] < 0
+
+
+def requested_state(columns, instant, supply):
+    """Gain setting (the code saturated at 4) and track request that the stimulus asks for."""
+    bits = [float(np.interp(instant, column(columns, "time"), column(columns, name))) > supply / 2
+            for name in MODE_STIMULUS]
+    return min(4 * bits[0] + 2 * bits[1] + bits[2], 4), int(bits[3])
+
+
+def mode_changes(columns, supply):
+    """Instants at which the requested setting or track request changes, with the state before
+    and after. Edges of several bits within 1 ns count as one change."""
+    instants = np.sort(np.concatenate([crossings(columns, name, supply / 2)[0]
+                                       for name in MODE_STIMULUS]))
+    changes = []
+    for instant in instants:
+        if changes and instant - changes[-1][0] < 1e-9:
+            continue
+        changes.append((instant, requested_state(columns, instant - 0.5e-9, supply),
+                        requested_state(columns, instant + 0.5e-9, supply)))
+    if not changes:
+        raise MeasureError("the record holds no change of the code or the track request")
+    return changes
+
+
+def mode_cycles(columns, supply, first):
+    """Each cycle from first on: the rise of phi1, whether it amplified, the setting and trk that
+    the lines applied, and whether the cycle is clean. A cycle is not clean when phi2 or smp is
+    neither fully on nor fully off, when a line is not at a logic level in phi2, when the gain
+    lines are not a thermometer code, when the phases disagree with trk, or when a line crosses
+    while phi1 is low."""
+    time = column(columns, "time")
+    edges, rising = crossings(columns, "v(phi1)", supply / 2)
+    rises, falls = edges[rising], edges[~rising]
+    line_edges = np.concatenate([crossings(columns, name, supply / 2)[0] for name in MODE_LINES])
+    cycles = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        cycle = int(start // PERIOD)
+        if cycle < first:
+            continue
+        fall = falls[(falls > start) & (falls < end)]
+        if len(fall) != 1:
+            raise MeasureError(f"phi1 does not fall once in cycle {cycle}")
+        window = (time > fall[0]) & (time < end)
+        peaks = [np.max(column(columns, name)[window]) / supply
+                 for name in ("v(xdut.phi2)", "v(smp)")]
+        amplified = all(peak > 1 - MODE_RAIL for peak in peaks)
+        clean = amplified or all(peak < MODE_RAIL for peak in peaks)
+        levels = np.array([np.interp(cycle * PERIOD + READ_PHASE, time, column(columns, name))
+                           for name in MODE_LINES]) / supply
+        clean &= bool(np.all((levels < MODE_RAIL) | (levels > 1 - MODE_RAIL)))
+        high = levels > 0.5
+        clean &= bool(np.all(high[:3] >= high[1:4])) and high[4] == amplified
+        clean &= not np.any((line_edges > fall[0]) & (line_edges < end))
+        cycles.append({"cycle": cycle, "rise": start, "amplified": amplified, "clean": clean,
+                       "setting": int(np.sum(high[:4]))})
+    if not cycles:
+        raise MeasureError(f"the record holds no whole cycle from cycle {first}")
+    return cycles
+
+
+def bench_mode_change(columns, first=MODE_FIRST):
+    """Sorts every sample from cycle first on into the old or the new setting of the change
+    before it, or counts it as corrupted. An amplified sample belongs to a setting when its gain
+    is within tolerance of that setting's settled gain at the same input sign and the lines
+    applied that setting. An idle sample belongs to a setting with trk low when its output is
+    within the idle limit. A sample back at the old setting after the new one is corrupted."""
+    supply = float(np.median(column(columns, "v(vdd)")))
+    changes = mode_changes(columns, supply)
+    cycles = mode_cycles(columns, supply, first)
+    numbers = np.array([c["cycle"] for c in cycles])
+    inputs = differential(columns, numbers, READ_IN, "v(inp)", "v(inn)")
+    gains = held_output(columns, numbers) / inputs
+
+    # find the settled gain of each setting and input sign
+    reference = {}
+    for i in range(2, len(cycles)):
+        run = cycles[i - 2:i + 1]
+        if (all(c["clean"] and c["amplified"] for c in run)
+                and len({c["setting"] for c in run}) == 1 and numbers[i] - numbers[i - 2] == 2):
+            reference.setdefault((cycles[i]["setting"], inputs[i] > 0), []).append(gains[i])
+    reference = {key: float(np.median(values)) for key, values in reference.items()}
+
+    def gain_error(state, i):
+        key = (state[0], inputs[i] > 0)
+        if key not in reference:
+            raise MeasureError(f"no settled sample of setting {key[0]} at that input sign "
+                               f"for cycle {numbers[i]}")
+        if gains[i] <= 0 or reference[key] <= 0:
+            return np.inf
+        return 20 * np.log10(gains[i] / reference[key])
+
+    corrupted = 0
+    worst = (0.0, -1)
+    late = 0
+    before = (0.0, requested_state(columns, cycles[0]["rise"] - 1e-9, supply),
+              requested_state(columns, cycles[0]["rise"] - 1e-9, supply))
+    for index, (instant, old, new) in enumerate([before] + changes):
+        later = changes[index][0] if index < len(changes) else np.inf
+        members = [i for i, c in enumerate(cycles)
+                   if instant <= c["rise"] + PERIOD / 2 and c["rise"] + PERIOD / 2 < later]
+        labels = []
+        for i in members:
+            label = None
+            if cycles[i]["clean"] and cycles[i]["amplified"]:
+                for name, state in (("new", new), ("old", old)):
+                    if state[1] and state[0] == cycles[i]["setting"]:
+                        error = gain_error(state, i)
+                        if abs(error) <= MODE_TOLERANCE_DB:
+                            label = name
+                            worst = max(worst, (abs(error), numbers[i]))
+                            break
+            elif cycles[i]["clean"] and abs(gains[i] * inputs[i]) <= MODE_IDLE_LIMIT:
+                label = "new" if not new[1] else "old" if not old[1] else None
+            if label == "old" and "new" in labels:
+                label = None
+            labels.append(label)
+        bad = [numbers[i] for i, label in zip(members, labels) if label is None]
+        corrupted += len(bad)
+        if index == 0:
+            continue
+        rises = np.array([c["rise"] for c in cycles])
+        nearest = rises[np.argmin(np.abs(rises - instant))]
+        following = rises[rises > instant]
+        taken = [numbers[i] for i, label in zip(members, labels) if label == "new"]
+        if len(following) and taken and old != new:
+            lag = int(taken[0] - following[0] // PERIOD)
+            late += lag > 0
+            taken_text = "taken at the next rise" if lag == 0 else f"taken {lag} rises late"
+        else:
+            taken_text = "no sample of the new state"
+        print(f"sampled: change at {instant * 1e9:.3f} ns, {(instant - nearest) * 1e9:+.3f} ns "
+              f"from the rise of phi1, setting {old[0]} to {new[0]}, trk {old[1]} to {new[1]}: "
+              f"{taken_text}, {len(bad)} corrupted"
+              + (f" (cycles {', '.join(str(b) for b in bad)})" if bad else ""), file=sys.stderr)
+    for (setting, positive), value in sorted(reference.items()):
+        print(f"sampled: setting {setting} settles at {20 * np.log10(value):.3f} dB "
+              f"with {'+' if positive else '-'} input", file=sys.stderr)
+    if worst[1] >= 0:
+        print(f"sampled: largest gain error {worst[0]:.3f} dB in cycle {worst[1]}", file=sys.stderr)
+    return {
+        "corrupted": corrupted,
+        "samples": len(cycles),
+        "changes": len(changes),
+        "late_changes": late,
+        "worst_error_db": worst[0],
+    }
+
+
+# clock pause
+def truncated(columns, end):
+    keep = column(columns, "time") <= end
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def pause_cycles(columns):
+    """The last amplified cycle before the only pause in the record, and the amplified cycles
+    after it, from the rises of smp."""
+    supply = float(column(columns, "v(vdd)")[-1])
+    edges, rising = crossings(columns, "v(smp)", supply / 2)
+    cycles = (edges[rising] // PERIOD).astype(int)
+    gaps = np.nonzero(np.diff(cycles) > 1)[0]
+    if len(gaps) != 1:
+        raise MeasureError(f"the record holds {len(gaps)} pauses of the clock, not one")
+    time = column(columns, "time")
+    after = cycles[gaps[0] + 1:]
+    after = after[(after + 1) * PERIOD + READ_OUT <= time[-1]]
+    if len(after) == 0 or np.any(np.diff(after) != 1):
+        raise MeasureError("the clock does not run on after the restart")
+    return int(cycles[gaps[0]]), after
+
+
+def bench_clock_pause(columns, reference=None, record=FUNCTION_RECORD):
+    """Samples after a clock pause against the samples before it with the same input. The tone
+    has a whole number of periods in 40 cycles, so a sample matches the one before the pause
+    whose cycle is a multiple of 40 cycles away. The restart takes as many cycles as there are
+    samples after it up to the last one outside tolerance, either in the differential output (a
+    share of the tone's amplitude) or in the output common mode. With a reference (the function
+    bench's own record), the samples before the pause are compared with it."""
+    last, after = pause_cycles(columns)
+    if last < record[-1]:
+        raise MeasureError(f"the clock stops in cycle {last}, inside the record")
+    before = truncated(columns, (last + 1) * PERIOD + READ_OUT)
+    figures = {f"before_{name}": value for name, value in bench_function(before, record).items()}
+    matched = record[0] + (after - record[0]) % TONE_CYCLES
+
+    # check that each matched sample saw the same input
+    inputs = differential(columns, after, READ_IN, "v(inp)", "v(inn)")
+    if np.max(np.abs(inputs - differential(columns, matched, READ_IN, "v(inp)", "v(inn)"))) > \
+            PAUSE_INPUT_MATCH * TONE:
+        raise MeasureError("the input after the restart does not repeat the input before the "
+                           "pause, so the clock has not restarted on its own grid")
+
+    # compare the outputs
+    out = held_output(columns, after)
+    out_before = held_output(columns, matched)
+    amplitude = abs(tone(held_output(columns, record), 1))
+    error = np.abs(out - out_before) / amplitude
+    common = output_common_error(columns, after) - output_common_error(columns, matched)
+    outside = np.nonzero((error > PAUSE_TONE_TOLERANCE) | (np.abs(common) > PAUSE_CM_TOLERANCE))[0]
+    back = int(outside[-1] + 1) if len(outside) else 0
+    if len(after) - back < TONE_CYCLES:
+        raise MeasureError(f"the samples are not back within tolerance for a whole tone period "
+                           f"by the end of the record, {len(after)} cycles after the restart")
+    settled = held_output(columns, after[-TONE_CYCLES:])
+    for index in range(min(back + 3, len(after))):
+        print(f"sampled: sample {index} after the restart off by {error[index] * 100:.3f}% of the "
+              f"tone and {common[index] * 1e3:+.3f} mV in common mode", file=sys.stderr)
+
+    # read the loop filter across the pause
+    time = column(columns, "time")
+    vctl = column(columns, "v(xdut.vctl)")
+    held = np.interp([(last + 1) * PERIOD, after[0] * PERIOD + READ_IN], time, vctl)
+    print(f"sampled: vctl {held[0]:.4f} V at the stop and {held[1]:.4f} V at the restart",
+          file=sys.stderr)
+
+    figures.update({
+        "pause_us": (after[0] - last - 1) * PERIOD * 1e6,
+        "vctl_drift_mv": (held[1] - held[0]) * 1e3,
+        "first_error_pct": error[0] * 100,
+        "first_cm_error_mv": common[0] * 1e3,
+        "restart_cycles": back,
+        "restart_us": back * PERIOD * 1e6,
+        "settled_gain_error_db": 20 * np.log10(abs(tone(settled, 1)) / amplitude),
+    })
+    if reference is not None:
+        figures.update({f"reference_{name}": value
+                        for name, value in bench_function(reference, record).items()})
+        out_reference = held_output(reference, record)
+        figures["before_difference_pct"] = \
+            float(np.max(np.abs(held_output(columns, record) - out_reference))) / amplitude * 100
+        figures["before_cm_difference_mv"] = float(np.max(np.abs(
+            output_common_error(columns, record) - output_common_error(reference, record)))) * 1e3
+    return figures
+
+
 BENCHES = {
     "se_psrr": bench_se_psrr,
     "cmloop": bench_cmloop,
@@ -515,6 +772,8 @@ BENCHES = {
     "track": bench_track,
     "track_idle": bench_track_idle,
     "cm_step": bench_cm_step,
+    "mode_change": bench_mode_change,
+    "clock_pause": bench_clock_pause,
 }
 
 
@@ -522,11 +781,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--reference", help="run folder of the function bench, for clock_pause")
     args = parser.parse_args(argv)
     path = os.path.join(args.dir, "samples.txt")
     print(f"sampled: reading {path} for {args.bench}", file=sys.stderr)
     try:
-        figures = BENCHES[args.bench](load(path))
+        if args.reference and args.bench != "clock_pause":
+            raise MeasureError(f"{args.bench} takes no reference record")
+        if args.reference:
+            reference = os.path.join(args.reference, "samples.txt")
+            print(f"sampled: reading {reference} as the reference", file=sys.stderr)
+            figures = BENCHES[args.bench](load(path), load(reference))
+        else:
+            figures = BENCHES[args.bench](load(path))
         if args.bench in GATE_RECORDS:
             gates = os.path.join(args.dir, GATE_RECORDS[args.bench])
             print(f"sampled: reading {gates} for the gate step", file=sys.stderr)

@@ -4,6 +4,7 @@ set -euo pipefail
 
 deck=$1
 corner=${2:-tt}
+shift $(( $# < 2 ? $# : 2 ))
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=$(basename "$deck" .sp)
 dir=$root/build/runs/${name}_${corner}
@@ -41,6 +42,16 @@ END
   cat "$dir/corner.spice"
   tail -n +2 "$root/$deck" | sed "s|\\\$ROOT|$root|g"
 } > "$dir/deck.sp"
+
+# set any .param line that the command line names (name=value after the corner)
+for setting in "$@"; do
+  param=${setting%%=*}
+  if ! grep -q "^\.param $param=" "$dir/deck.sp"; then
+    echo "run_deck: $deck has no line .param $param=" >&2
+    exit 2
+  fi
+  sed -i "s|^\.param $param=.*|.param $setting|" "$dir/deck.sp"
+done
 
 echo "run_deck: $deck at $corner in $dir"
 cd "$dir"

@@ -704,3 +704,190 @@ def test_gain_fails_on_a_garbled_gate_record(tmp_path, monkeypatch):
     (tmp_path / "samples.txt").write_text("time v(a)\n0 1\n1e-9 1\n")
     (tmp_path / "gates.txt").write_text("time v(xdut.gna)\n0 0.38\nnot a number\n")
     assert sampled.main(["gain", "--dir", str(tmp_path)]) == 1
+
+
+# mode change
+MODE_CYCLES = 30
+MODE_FIRST = 4
+
+
+def phase(enabled, start, stop, vdd=1.2, width=0.1e-9):
+    """A phase high from start to stop of every enabled cycle, with linear edges."""
+    enabled = np.asarray(enabled, dtype=float)
+
+    def vector(time):
+        index = np.clip(np.floor(time / sampled.PERIOD).astype(int), 0, len(enabled) - 1)
+        instant = time - index * sampled.PERIOD
+        rise = np.clip((instant - start) / width + 0.5, 0, 1)
+        fall = np.clip((stop - instant) / width + 0.5, 0, 1)
+        return vdd * enabled[index] * np.minimum(rise, fall)
+    return vector
+
+
+def mode_record(folder, late=False, fault=None):
+    """Setting 2 to cycle 9, code 6 (setting 4) from 10, trk_req low in 18 to 21, code 1 from 22.
+    Every change comes in phi2 of the cycle before; with late, the lines take the first one a
+    cycle late. A fault corrupts the sample of one cycle."""
+    count = MODE_CYCLES + 2
+    cycles = np.arange(count)
+    code = np.where(cycles < 10, 2, np.where(cycles < 22, 6, 1))
+    request = ((cycles < 18) | (cycles >= 22)).astype(int)
+    applied = np.minimum(code, 4)
+    if late:
+        applied[10] = 2
+    amplified = request.astype(float)
+    if fault == "partial_phase":
+        amplified[19] = 0.5
+    levels = np.where((cycles // 2) % 2, 15e-3, -15e-3)
+    gains = 10 ** ((6 + 3.5 * applied) / 20)
+    out = (gains * levels + 1e-3) * request
+    if fault == "halved":
+        out[12] /= 2
+    elif fault == "inverted":
+        out[12] = -out[12]
+    elif fault == "back_to_old":
+        out[12] = (10 ** ((6 + 3.5 * 2) / 20) * levels[12] + 1e-3)
+    lines = {f"v(g{bit})": held(1.2 * (applied >= bit), 1.2e-9) for bit in range(1, 5)}
+    if fault == "glitch":
+        high = (applied >= 1).astype(float)
+        lines["v(g1)"] = lambda t: (held(1.2 * high, 1.2e-9)(t)
+                                    * (1 - phase(cycles == 25, 16e-9, 17e-9, vdd=1.0)(t) / 1.2))
+    vectors = {
+        "v(vdd)": lambda t: np.full_like(t, 1.2),
+        "v(phi1)": phase(np.ones(count), 1e-9, 13e-9),
+        "v(xdut.phi2)": phase(amplified, 14e-9, 24e-9),
+        "v(smp)": phase(amplified, 14e-9, 24e-9),
+        "v(trk)": held(1.2 * request, 1.2e-9),
+        "v(code2)": held(1.2 * ((code >> 2) & 1), -7e-9),
+        "v(code1)": held(1.2 * ((code >> 1) & 1), -7e-9),
+        "v(code0)": held(1.2 * (code & 1), -7e-9),
+        "v(trk_req)": held(1.2 * request, -7e-9),
+        "v(sarp)": output_vector(out / 2),
+        "v(sarn)": output_vector(-out / 2),
+        **lines,
+        **input_vectors(levels),
+    }
+    return write_samples(folder, vectors, MODE_CYCLES)
+
+
+def test_mode_change_clean_record(tmp_path):
+    figures = sampled.bench_mode_change(mode_record(tmp_path), first=MODE_FIRST)
+    assert figures["corrupted"] == 0
+    assert figures["changes"] == 3
+    assert figures["late_changes"] == 0
+    assert figures["samples"] == MODE_CYCLES - MODE_FIRST + 1
+    assert figures["worst_error_db"] < 0.01
+
+
+def test_mode_change_counts_a_late_change(tmp_path):
+    figures = sampled.bench_mode_change(mode_record(tmp_path, late=True), first=MODE_FIRST)
+    assert figures["corrupted"] == 0
+    assert figures["late_changes"] == 1
+
+
+@pytest.mark.parametrize("fault", ["halved", "inverted", "back_to_old", "glitch", "partial_phase"])
+def test_mode_change_counts_a_corrupted_sample(tmp_path, fault):
+    figures = sampled.bench_mode_change(mode_record(tmp_path, fault=fault), first=MODE_FIRST)
+    assert figures["corrupted"] == 1
+
+
+def test_mode_change_without_a_line_fails(tmp_path):
+    columns = mode_record(tmp_path)
+    del columns["v(g3)"]
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_mode_change(columns, first=MODE_FIRST)
+
+
+def test_mode_change_without_a_change_fails(tmp_path):
+    columns = mode_record(tmp_path)
+    for name in ("v(code2)", "v(code1)", "v(code0)", "v(trk_req)"):
+        columns[name] = np.full_like(columns["time"], 1.2)
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_mode_change(columns, first=MODE_FIRST)
+
+
+# clock pause
+PAUSE_RECORD = np.arange(40, 80)
+PAUSE_LAST = 81
+
+
+def pause_record(folder, pause=40, after_scale=1.0, gain=8.0, shift=0.0, cycles=200):
+    """Amplified cycles to 81, a pause of the given length, then amplified cycles to the end. The
+    samples after the restart are off by 5%, 2.5%, 1.25% ... of the tone and by 5, 2.5, 1.25 ... mV
+    of common mode, and scaled by after_scale. A shift in cycles moves the tone after the restart,
+    as a restart off the clock's grid would."""
+    count = cycles + 2
+    index = np.arange(count)
+    restart = PAUSE_LAST + 1 + pause
+    amplified = ((index <= PAUSE_LAST) | (index >= restart)).astype(float)
+    after = index >= restart
+    levels = sampled.TONE * np.sin(2 * np.pi * (index + shift * after) / sampled.TONE_CYCLES + 0.3)
+    out = gain * levels
+    common = np.zeros(count)
+    decay = 0.5 ** (index - restart)
+    out[after] = after_scale * (out[after] + 0.05 * gain * sampled.TONE * decay[after])
+    common[after] = 5e-3 * decay[after]
+    out *= amplified
+    vectors = {
+        "v(vdd)": lambda t: np.full_like(t, 1.2),
+        "v(vcm)": lambda t: np.full_like(t, 0.6),
+        "v(xdut.vbn)": lambda t: np.full_like(t, 0.4),
+        "v(xdut.vbp)": lambda t: np.full_like(t, 0.8),
+        "v(xdut.vctl)": lambda t: 0.3 + 0.1 * ((t > (PAUSE_LAST + 1) * sampled.PERIOD + 5e-9)
+                                               & (t < restart * sampled.PERIOD + 13e-9)),
+        "v(smp)": phase(amplified, 14e-9, 24e-9),
+        "v(sarp)": output_vector(out / 2 + common),
+        "v(sarn)": output_vector(-out / 2 + common),
+        **input_vectors(levels),
+    }
+    return write_samples(folder, vectors, cycles)
+
+
+def test_clock_pause_restart_time(tmp_path):
+    figures = sampled.bench_clock_pause(pause_record(tmp_path), record=PAUSE_RECORD)
+    assert figures["restart_cycles"] == 3
+    assert figures["restart_us"] == pytest.approx(0.075)
+    assert figures["first_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["first_cm_error_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["pause_us"] == pytest.approx(1.0)
+    assert figures["vctl_drift_mv"] == pytest.approx(100.0, abs=0.1)
+    assert abs(figures["settled_gain_error_db"]) < 0.01
+
+
+def test_clock_pause_compares_the_record_before_the_pause(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    columns = pause_record(str(tmp_path / "a"))
+    reference = pause_record(str(tmp_path / "b"), gain=8.0 * 1.02)
+    figures = sampled.bench_clock_pause(columns, reference, record=PAUSE_RECORD)
+    assert figures["before_difference_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["before_sndr_db"] > 100
+
+
+@pytest.mark.parametrize("after_scale", [-1.0, 2.0, 1.02])
+def test_clock_pause_never_back_fails(tmp_path, after_scale):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_clock_pause(pause_record(tmp_path, after_scale=after_scale),
+                                  record=PAUSE_RECORD)
+
+
+def test_clock_pause_restart_off_the_grid_fails(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_clock_pause(pause_record(tmp_path, shift=0.25), record=PAUSE_RECORD)
+
+
+def test_clock_pause_without_a_pause_fails(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_clock_pause(pause_record(tmp_path, pause=0), record=PAUSE_RECORD)
+
+
+def test_clock_pause_without_vctl_fails(tmp_path):
+    columns = pause_record(tmp_path)
+    del columns["v(xdut.vctl)"]
+    with pytest.raises(sampled.MeasureError):
+        sampled.bench_clock_pause(columns, record=PAUSE_RECORD)
+
+
+def test_only_clock_pause_takes_a_reference(tmp_path):
+    (tmp_path / "samples.txt").write_text("time v(a)\n0 1\n1e-9 1\n")
+    assert sampled.main(["gain", "--dir", str(tmp_path), "--reference", str(tmp_path)]) == 1
