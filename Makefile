@@ -67,8 +67,8 @@ input-cm-step: netlists
 	for corner in ss_cold ff_hot; do python3 benches/sampled.py cm_step --dir build/runs/input_cm_step_$$corner; done
 
 # gain code and track request changed through gain_ctrl at five instants of the cycle, every
-# corner, recorded in doc/mode_change.rst; the rise of phi1 into the cycle, and after an idle
-# cycle, places the changes near it at each corner
+# corner, recorded on the Mode change page of doc/; the rise of phi1 into the cycle, and after an
+# idle cycle, places the changes near it at each corner
 MODE_TIMING_tt := phi1_rise=0.923n phi1_rise_idle=0.513n
 MODE_TIMING_ss_cold := phi1_rise=1.463n phi1_rise_idle=0.804n
 MODE_TIMING_ff_hot := phi1_rise=0.663n phi1_rise_idle=0.371n
@@ -80,7 +80,7 @@ mode-change: netlists
 	for corner in $(CORNERS); do python3 benches/sampled.py mode_change --dir build/runs/mode_change_$$corner || exit 1; done
 
 # the function bench with a 1 ms clock pause at ff_hot, beside the function bench itself, recorded
-# in doc/clock_pause.rst
+# on the Clock pause page of doc/
 clock-pause: netlists
 	printf '%s\n' benches/function.sp runs/clock_pause.sp | xargs -P 2 -I {} scripts/run_deck.sh {} ff_hot
 	python3 benches/sampled.py clock_pause --dir build/runs/clock_pause_ff_hot --reference build/runs/function_ff_hot

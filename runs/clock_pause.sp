@@ -40,6 +40,19 @@ rrst rst_s rst 50
 rrstb rstb_s rstb 50
 xsar outp outn sarp sarn smp smpb rst rstb vcm vdd 0 sar_load
 
+* time-step limit while the clock runs
+* Two 100 MHz sources in quadrature, each across its own 1 pF, hold every step under 1 ns
+* through the error control alone, as the function bench's 1 ns maximum step does. They are
+* silent in the pause, where the step grows to the 20 ns of the tran line, and they connect to
+* nothing else. Without them the samples before the pause come out 0.25 dB above the function
+* bench's.
+blimits limits 0 v = ((time < {(pause_cycle+1)*25n}) || (time > {restart-25n}) ? 1 : 0)
++ * sin(6.283185307*100meg*time)
+climits limits 0 1p
+blimitc limitc 0 v = ((time < {(pause_cycle+1)*25n}) || (time > {restart-25n}) ? 1 : 0)
++ * cos(6.283185307*100meg*time)
+climitc limitc 0 1p
+
 * maximum gain
 vg1 g1_s 0 pwl(0 0 1u {vdd})
 rg1 g1_s g1 1k
@@ -54,9 +67,9 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(sarp) v(sarn) v(vcm) v(vdd) v(inp) v(inn) v(smp) v(xdut.vbn) v(xdut.vbp) v(xdut.vctl)
-* The step is left to the error control (at most 20 ns), because a 1 ns step would take a
-* million points through the pause. The run ends after the sample of cycle 40590, the 240th
-* after the restart.
+* A 1 ns maximum step would take a million points through the pause, so the tran line allows
+* 20 ns and the step limit above holds the clocked parts under 1 ns. The run ends after the
+* sample of cycle 40590, the 240th after the restart.
 tran 20n 1014.78u uic
 set wr_singlescale
 set wr_vecnames
