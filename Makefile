@@ -67,8 +67,8 @@ input-cm-step: netlists
 	for corner in ss_cold ff_hot; do python3 benches/sampled.py cm_step --dir build/runs/input_cm_step_$$corner; done
 
 # gain code and track request changed through gain_ctrl at five instants of the cycle, every
-# corner, recorded on the Mode change page of doc/; the rise of phi1 into the cycle, and after an
-# idle cycle, places the changes near it at each corner
+# corner, recorded on the Mode change page of doc/
+# The rise of phi1 into the cycle, and after an idle cycle, places the changes at each corner.
 MODE_TIMING_tt := phi1_rise=0.923n phi1_rise_idle=0.513n
 MODE_TIMING_ss_cold := phi1_rise=1.463n phi1_rise_idle=0.804n
 MODE_TIMING_ff_hot := phi1_rise=0.663n phi1_rise_idle=0.371n

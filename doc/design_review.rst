@@ -67,14 +67,19 @@ fix taken into the design and the run or test that covers it in this project. A 
      - minor
      - The gain register is clocked by phi1, which ``phase_gen`` brings out as a port.
      - The gain-control testbench changes the inputs away from the rise of phi1 and checks
-       every output after every rise. The mode-change transient is not built and is listed in
-       ``signoff/pending``.
+       every output after every rise. ``make mode-change`` (``runs/mode_change.sp``, schematic,
+       commit dab13db) runs the whole circuit with the register co-simulated at every corner and
+       changes the code and trk_req in phi2, 0.2 and 0.05 ns before the rise of phi1, 0.2 ns
+       after it and in mid phi1. No sample of 65 is corrupted at any corner, and every change
+       takes effect at the first rise after it. Recorded in *Mode change*.
    * - 8
      - A clock pause lets vctl drift.
      - minor
      - State the restart time in the datasheet, from a function-bench variant with a 1 ms
        pause at ff_hot.
-     - Not built: listed in ``signoff/pending``.
+     - ``make clock-pause`` (``runs/clock_pause.sp`` at ff_hot, schematic, commit dab13db): vctl
+       rises 49.6 mV in the pause, and the samples are back within 1% of the tone and 2 mV of
+       output common mode 11 cycles (0.275 us) after the restart. Recorded in *Clock pause*.
 
 Review of the first whole circuit
 ---------------------------------

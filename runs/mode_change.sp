@@ -32,14 +32,26 @@
 * Each level changes 18 ns into the cycle before, so its samples see it whole.
 vheld vin_held 0 pulse(-15m 15m 43n 0.1n 0.1n 49.9n 100n)
 
-* requested code and track request
-* The code starts at 2 with trk_req high. Changes aimed at cycle k:
-*   40 in phi2 to 4, 43 just before the rise to 1, 48 mid phi1 to 7, 53 before the rise to 0,
-*   58 after the rise to 5, 63 in phi2 to 3, 68 just before the rise to 6, 73 mid phi1 to 2,
-*   78 before the rise to 3, 83 after the rise to 1;
-*   trk_req low at 88 just before the rise, high at 90 before the rise, low at 92 after the rise,
-*   high at 94 mid phi1 with the code to 4, low at 96 in phi2, high at 98 just before the rise.
-* A change of trk_req to high is aimed at a cycle that follows an idle one.
+* requested code and track request, from code 2 with trk_req high
+*   cycle  instant                change
+*   40     in phi2                code 4
+*   43     just before the rise   code 1
+*   48     mid phi1               code 7
+*   53     before the rise        code 0
+*   58     after the rise         code 5
+*   63     in phi2                code 3
+*   68     just before the rise   code 6
+*   73     mid phi1               code 2
+*   78     before the rise        code 3
+*   83     after the rise         code 1
+*   88     just before the rise   trk_req low
+*   90     before the rise        trk_req high
+*   92     after the rise         trk_req low
+*   94     mid phi1               trk_req high, code 4
+*   96     in phi2                trk_req low
+*   98     just before the rise   trk_req high
+* A change of trk_req to high is aimed at a cycle that follows an idle one, so it uses the
+* earlier rise.
 vcode2 code2 0 pwl(0 0 {40*period+in_phi2} 0 {40*period+in_phi2+edge} {vdd}
 + {43*period+just_before} {vdd} {43*period+just_before+edge} 0
 + {48*period+mid_phi1} 0 {48*period+mid_phi1+edge} {vdd}
@@ -71,8 +83,8 @@ vreq trk_req 0 pwl(0 {vdd} {88*period+just_before} {vdd} {88*period+just_before+
 vreset rst_n 0 pwl(0 0 5n 0 5.01n {vdd})
 
 * gain_ctrl, clocked by phi1, with its inputs and outputs through bridges
-* The bridges and the register would otherwise each add the default 1 ns, so their delays are
-* set here: 10 ps on every input and 0.1 ns from phi1 to the outputs.
+* The bridges and the register would otherwise each add the default 1 ns. Every input bridge
+* is set to 10 ps and the register to 0.1 ns from phi1 to its outputs.
 ain [phi1 rst_n code2 code1 code0 trk_req] [phi1_d rst_n_d code2_d code1_d code0_d trk_req_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [phi1_d rst_n_d code2_d code1_d code0_d trk_req_d] [g1_d g2_d g3_d g4_d trk_d] gain_register
@@ -95,6 +107,8 @@ xdut vdd 0 clk inp inn g1 g2 g3 g4 trk outp outn smp smpb phi1 vcm godfia
 .option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 * compile the register for d_cosim in the run folder
+* ngspice carries on when the compiler fails, so the echo leaves a line that run_deck.sh
+* reports as an error.
 shell iverilog -g2012 -o gain_ctrl_cosim $ROOT/runs/gain_ctrl_cosim.sv $ROOT/rtl/gain_ctrl.sv || echo error: iverilog failed
 save v(sarp) v(sarn) v(inp) v(inn) v(vdd) v(phi1) v(smp) v(xdut.phi2)
 save v(g1) v(g2) v(g3) v(g4) v(trk) v(code2) v(code1) v(code0) v(trk_req)

@@ -218,6 +218,8 @@ While designing, run one bench at one corner with
 | `make cres-sweep` | gain of the whole circuit against reservoir size | `doc/fia_core.rst` |
 | `make bias-cm-step` | recovery of vbn and vbp after input common-mode steps | `doc/gate_bias.rst` |
 | `make crossings` | each block's shortest bench at the crossings of the corners | `doc/crossings.rst` |
+| `make mode-change` | samples around changes of the gain code and trk_req through the co-simulated gain_ctrl, every corner | *Mode change* |
+| `make clock-pause` | restart time after a 1 ms clock pause at ff_hot, beside the function bench | *Clock pause* |
 | `make layout`, `make layout-png` | the drawn core and its picture | `doc/fia_core.rst` |
 | `make logic`, `make flow` | the gain-control testbenches, and the logic through the stock flow | `doc/gain_ctrl.rst` |
 
