@@ -83,7 +83,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the clean-clone ``.ci/run`` on de91556: the signoff run of
+Every figure in this section comes from the clean-clone ``.ci/run`` on 630291a: the signoff run of
 ``signoff/godfia.toml``, with the core's layout extracted and the other blocks as schematics with
 estimated wire loads ("extracted" below), unless the source column says otherwise. A blank cell is
 a corner at which the specification does not hold the row. The margin is the worst corner's
@@ -148,7 +148,7 @@ distance from the limit, on the safe side when positive.
      -
      -
      - 54 uVrms
-     - extracted, ``noise`` bench on eea31d2 (see *Noise estimate*)
+     - extracted, ``noise`` bench (see *Noise estimate*)
    * - THD, 30 mV differential at 1 MHz, maximum gain
      - at most -40 dBc
      - -54.8 dBc
@@ -356,7 +356,7 @@ gain. Input-referred, differential, maximum gain, tt:
    :header-rows: 1
 
    * - Term
-     - Noise bench (eea31d2)
+     - Noise bench
      - Model
      - Budget of the plan
    * - Gate charge at the fall of phi1e
@@ -422,7 +422,7 @@ Offset
 
 godfia has no trim. The input-referred offset comes from the psrr bench, which prints the mean
 differential output of its zero-input record over the gain, for each of the eight fixed-seed
-mismatch samples at each corner (the clean-clone ``.ci/run`` on de91556, extracted core):
+mismatch samples at each corner (the clean-clone ``.ci/run`` on 630291a, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +484,7 @@ Ready time and restart
 
 After power-up godfia is ready when the bias nodes vbn and vbp and vcm have come within 1 mV of
 their final values and the common-mode loop has had 30 amplifications. The function bench ramps
-the supply from 0 in 1 us and prints this ready time, measured from the end of the ramp (the clean-clone ``.ci/run`` on de91556):
+the supply from 0 in 1 us and prints this ready time, measured from the end of the ramp (the clean-clone ``.ci/run`` on 630291a):
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +532,7 @@ Plots
 -----
 
 Each plot is written by ``python3 scripts/datasheet_plots.py SPEC_FOLDER doc`` from the folders of
-one sign-off run (the clean-clone ``.ci/run`` on de91556, with the noise run on eea31d2), except the layout, which
+one sign-off run (the clean-clone ``.ci/run`` on 630291a), except the layout, which
 ``make layout-png`` draws.
 
 .. figure:: datasheet_gain.png

@@ -38,83 +38,86 @@ specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ff_hot: 1.32 V, 85 C). A
 corner at which the specification does not hold the row. Every unmet row stands in
 `signoff/pending` with its reason.
 
-Run: `.ci/run` on a clean clone of commit c260fb2 with an empty HOME and the shared folder beside
+Run: `.ci/run` on a clean clone of commit 630291a with an empty HOME and the shared folder beside
 it. It passed (exit 0), `signoff/fia_core.toml` ended SIGNOFF PASS and `signoff/godfia.toml`
-ended SIGNOFF OPEN (14 of 26 spec items met, faults 2 of 2). PSRR rows give the worst of eight
-fixed-seed mismatch samples.
+ended SIGNOFF OPEN (22 of 26 spec items met, faults 4 of 4). PSRR rows give the worst of eight
+fixed-seed mismatch samples. The figures of every row at every corner, with margins, the gain
+table, the noise terms, power by block, offset and the plots are in the datasheet,
+[doc/datasheet.rst](doc/datasheet.rst).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Maximum-setting gain (gain4) | at least 15 dB | 20.86 dB | 20.43 dB | 20.95 dB | met |
-| Smallest gain step | at least 2.5 dB | 3.03 dB | 3.24 dB | 2.98 dB | met |
-| Largest gain step | at most 6.5 dB | 3.27 dB | 3.66 dB | 3.25 dB | met |
-| Differential PSRR, 1 MHz ripple | at least 42 dB | 61.0 dB | 51.7 dB | 68.3 dB | met |
-| Single-ended rejection advantage over the peer | at least 20 dB | 21.42 dB | | | met |
-| Peer current over amplifier current | 0.9 to 1.1 | 0.998 | | | met |
-| Power at 40 MHz, maximum gain | at most 300 uW | 195.2 uW | | | met |
-| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 72.1 dB | 67.4 dB | 73.9 dB | met |
-| Output common-mode error | at most 60 mV | 5.1 mV | 18.6 mV | 3.4 mV | met |
-| Loop settling from 100 mV | at most 60 cycles | 10 | no record | no record | pending |
-| Loop overshoot | at most 25% | 10.7% | no record | no record | pending |
-| Loop residual output common mode (own row) | at most 30 mV | 4.7 mV | 18.1 mV | 3.3 mV | met |
-| Gate-bias start-up | at most 5 us | 0.177 us | 0.294 us | 0.117 us | met |
-| Track request: phases against trk | 0 errors | 0 | 0 | 0 | met |
-| Track request: first sample after idle runs | at most 0.5 dB | 0.013 dB | 0.053 dB | 0.017 dB | met |
-| Gate common-mode step at the fall of phi1 | at most 10 mV | 27.3 mV | 5.9 mV | 26.7 mV | pending |
-| Memory of the previous sample, 30 mV step | at most 0.5% | 0.22% | 1.06% | 0.09% | pending |
-| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.0 dB | 56.1 dB | 63.9 dB | met |
-| Maximum gain at tt (stretch) | at least 18 dB | 20.86 dB | | | met |
-| Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.80 dB | 21.90 dB | 19.92 dB | met |
-| THD, model agreement, noise | | | | | not in that run |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Maximum-setting gain (gain4) | at least 15 dB | 20.86 dB | 20.43 dB | 20.95 dB | extracted | met |
+| Smallest gain step | at least 2.5 dB | 3.03 dB | 3.24 dB | 2.98 dB | extracted | met |
+| Largest gain step | at most 6.5 dB | 3.27 dB | 3.66 dB | 3.25 dB | extracted | met |
+| Differential PSRR, 1 MHz ripple | at least 42 dB | 60.7 dB | 51.7 dB | 66.7 dB | extracted | met |
+| Single-ended rejection advantage over the peer | at least 20 dB | 21.53 dB | | | extracted | met |
+| Peer current over amplifier current | 0.9 to 1.1 | 0.997 | | | extracted | met |
+| Input-referred noise per sample (estimate) | at most 150 uVrms | 95.8 uVrms | | | extracted | met |
+| THD, 30 mV at 1 MHz, maximum gain | at most -40 dBc | -54.8 dBc | | | model | met |
+| Model against transistors, gain of every setting | at most 1 dB | 0.27 dB | 0.31 dB | 0.26 dB | model, extracted | met |
+| Power at 40 MHz, maximum gain | at most 300 uW | 195.2 uW | | | extracted | met |
+| Function, SNDR of a 10 mV 1 MHz tone | at least 40 dB (tt), 34 dB | 72.1 dB | 67.4 dB | 73.9 dB | extracted | met |
+| Output common-mode error | at most 60 mV | 5.1 mV | 18.6 mV | 3.4 mV | extracted | met |
+| Loop settling from 100 mV | at most 60 cycles | 10 | no record | no record | extracted | pending |
+| Loop overshoot | at most 25% | 10.7% | no record | no record | extracted | pending |
+| Loop residual output common mode (own row) | at most 30 mV | 4.7 mV | 18.1 mV | 3.3 mV | extracted | met |
+| Gate-bias start-up | at most 5 us | 0.177 us | 0.294 us | 0.117 us | schematic | met |
+| Track request: phases against trk | 0 errors | 0 | 0 | 0 | extracted | met |
+| Track request: first sample after idle runs | at most 0.5 dB | 0.013 dB | 0.053 dB | 0.017 dB | extracted | met |
+| Gate common-mode step at the fall of phi1 | at most 10 mV | 27.3 mV | 5.9 mV | 26.7 mV | extracted | pending |
+| Memory of the previous sample, 30 mV step | at most 0.5% | 0.22% | 1.06% | 0.09% | extracted | pending |
+| Gain-control testbench mismatches; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL | met |
+| Gain-control slack, slow and fast, 5% derate; route violations | at least 0 ns; 0 | 0.392 ns, 0.102 ns; 0 | | | stock flow | met |
+| Differential PSRR, 10 MHz ripple (stretch) | at least 40 dB | 62.2 dB | 56.6 dB | 63.6 dB | extracted | met |
+| Maximum gain at tt (stretch) | at least 18 dB | 20.86 dB | | | extracted | met |
+| Core alone, maximum-setting gain (`signoff/fia_core.toml`) | at least 19 dB | 20.80 dB | 21.90 dB | 19.92 dB | extracted | met |
 
-The gain-control logic, its two testbenches and its stock-flow run are not part of the run above.
-Their figures (0 failures, 0 unknown outputs, slack of 0.392 ns slow and 0.102 ns fast with a 5%
-derate, 0 route violations) come from `signoff sim` runs on 780cc6b, recorded in *Gain-control
-logic*, section Results. The noise estimate (row noise_in) was built after that run too. It gives
-95.8 uVrms at tt against at most 150, and *Noise estimate* holds its terms and the run that
-made them.
-
-The core-alone gains come from the sign-off of the redrawn core (8 fingers per device) before the
-loop change. The function figure is the SNDR of a transient, in which ngspice devices make no
-noise, so it holds distortion, settling and numerical error only. The SNDR including noise will
-come from the model, which is not built yet. The function bench ramps the supply in 1 us and
-reads its record in cycles 310 to 349 only if the amplifier is ready by then (the bias nodes and
-vcm within 1 mV of their final values, then 30 amplifications). The ready times of this run are
-3.78, 6.10 and 6.00 us after the ramp (tt, ss_cold, ff_hot), against 2.03, 3.58 and 3.58 us
-before the second pole on the vcm divider (see *Single-ended rejection short of the peer
-advantage*): vcm now settles from its precharge with a time constant of about 1.2 us.
+"Extracted" means the core's extracted layout with the other blocks as schematics. The core-alone
+gains come from the sign-off of the redrawn core (8 fingers per device) before the loop change.
+The function figure is the SNDR of a transient, in which ngspice devices make no noise, so it holds
+distortion, settling and numerical error only. With the noise estimate added, the model gives
+37.4 dB at tt for the same 10 mV tone. The function bench ramps the supply in 1 us and reads its
+record in cycles 310 to 349 only if the amplifier is ready by then (the bias nodes and vcm within
+1 mV of their final values, then 30 amplifications). The ready times of this run are 3.78, 6.10
+and 6.00 us after the ramp (tt, ss_cold, ff_hot).
 
 The common-mode loop nulls the output common mode against vcm at the end of amplification. Held
 at the bottom of its range, it starts the reservoir midpoint 110.3 mV from vdd/2 at tt but only
 97.9 and 89.7 mV at ss_cold and ff_hot on the extracted core, so the two loop rows have a record
 at tt only (see *Common-mode loop*).
 
-CPU time of that run. `.ci/run` printed `ci: CPU time 251.5 minutes` (user and system time of
-the script and everything it ran) for a wall time of 38 minutes on 8 cores. The run before these
-changes (21ce260) took 402.4 CPU-minutes and 66 minutes. A second clean-clone run, on 9949e4c
-(text changes only), gave the same gain, PSRR, function, common-mode, memory and gate-step figures
-and printed 264.7 CPU-minutes for 42 minutes, which
-shows how much the CPU figure varies between runs. 251.5 is still over the budget of 150
-CPU-minutes, and a 2-core machine would need about two hours, so the budget stands open in
-`signoff/pending`. The 24 psrr runs alone take 7834 s of wall time with eight runs in parallel,
-about 130 of the 251.5 CPU-minutes, at reltol 1e-4, which the paired runs below keep for that
-bench. The table gives each bench's runs as wall time per run with eight runs in parallel on
-8 cores.
+CPU time of that run. `.ci/run` printed `ci: CPU time 168.9 minutes` (user and system time of
+the script and everything it ran) for a wall time of 29 minutes on 8 cores, with nothing else
+running on the machine. An earlier clean-clone run on de91556, before the noise bench, printed
+184.6 CPU-minutes for 37 minutes while other simulations shared the machine, and gave the same
+figures for every other row. The plan's budget once the noise, model, logic and flow benches are
+in is 200 CPU-minutes, which this run meets. The budget of 150 CPU-minutes for the circuit before
+those benches is not met. The run folders add up to 154 minutes, of which the benches that
+existed before them take 143, and the two planted faults that rerun those benches (steering on
+cmloop, start-up device on startup) add about 9, so that circuit alone would come to about
+152 minutes with the netlists, layout and tests. A 2-core machine would need about 85 minutes
+for the whole run. The table gives each bench's
+runs as wall time per run with eight runs in parallel on 8 cores.
 
 | Bench | Runs | Cycles per run | reltol | Print step | Longest run | All runs | Seconds per cycle |
 |---|---|---|---|---|---|---|---|
-| gain | 3 | 64 | 1e-4 | 0.25 ns | 424 s | 1229 s | 6.4 |
-| psrr | 24 | 57 | 1e-4 | 1 ns | 361 s | 7834 s | 5.7 |
-| psrr10 | 3 | 57 | 1e-4 | 1 ns | 357 s | 1012 s | 5.9 |
-| se_psrr | 1 | 123 | 1e-4 | 1 ns | 786 s | 786 s | 6.4 |
-| function | 3 | 351 | 1e-3 | 1 ns | 855 s | 2385 s | 2.3 |
-| cmloop | 3 | 80 | 1e-3 | 1 ns | 201 s | 577 s | 2.4 |
-| track | 3 | 106 | 1e-3 | 1 ns | 215 s | 627 s | 2.0 |
-| startup | 3 | | 1e-4 | | 12 s | 24 s | |
-| all benches | 43 | | | | | 14474 s (241 min) | |
+| psrr | 24 | 57 | 1e-3 | 1 ns | 188 s | 3666 s | 2.7 |
+| function | 3 | 351 | 1e-3 | 1 ns | 691 s | 2026 s | 1.9 |
+| gain | 3 | 64 | 1e-4 | 0.25 ns | 350 s | 1025 s | 5.3 |
+| track | 3 | 106 | 1e-3 | 1 ns | 191 s | 546 s | 1.7 |
+| cmloop | 3 | 80 | 1e-3 | 1 ns | 179 s | 520 s | 2.2 |
+| model | 3 | 58 | 1e-3 | 1 ns | 145 s | 433 s | 2.5 |
+| psrr10 | 3 | 57 | 1e-3 | 1 ns | 135 s | 382 s | 2.2 |
+| se_psrr | 1 | 123 | 1e-3 | 1 ns | 366 s | 366 s | 3.0 |
+| noise | 1 | 38, then 13 small-signal decks | 1e-4 | 1 ns | 195 s | 195 s | |
+| flow | 1 | | | | 45 s | 45 s | |
+| startup | 3 | | 1e-4 | | 12 s | 22 s | |
+| logic_bench, logic_reset | 2 | | | | under 1 s | under 1 s | |
+| all benches | 48 | | | | | 9226 s (154 min) | |
 
-The planted faults took another 190 s of wall time (the steering fault reruns cmloop, now at
-reltol 1e-3).
+The planted faults took another 314 s of wall time (the model fault reruns the model bench and the
+steering fault the cmloop bench at three corners).
 
 What changed, and the paired runs behind it (`signoff sim`, extracted core; "before" is the
 committed setting):
@@ -134,12 +137,19 @@ committed setting):
 | Trapezoidal integration in place of gear | psrr, 2 samples at tt | 68.32 to 68.41 and 61.81 to 65.64 dB | no |
 | SAR network with ideal bootstraps (one kit nmos per switch, gate from a controlled source) | psrr, 2 samples at tt and ss_cold | gain up by 0.45 to 0.81 dB, psrr moved by -2.2 to +2.1 dB (see *The SAR network opens after the output reset has started*) | no |
 | First track run of 13 cycles in place of 35 | track, three corners at reltol 1e-3 | idle gain error 0.385 and 0.410 dB at tt and ss_cold, because the gain is still rising for about 35 cycles after the operating point | no |
+| reltol 1e-4 to 1e-3 | psrr, all 24 samples | worst sample of each corner 61.0 to 60.7, 51.7 to 51.7, 68.3 to 66.7 dB (tenths of margin 1.9, 0.97, 2.6); single samples far above the limit moved by up to 7 dB, for example 67.4 to 74.4 dB at ss_cold | yes |
+| reltol 1e-4 to 1e-3 | psrr10, three corners | 62.0 to 62.2, 56.1 to 56.6, 63.9 to 63.6 dB | yes |
+| reltol 1e-4 to 1e-3 | se_psrr, tt | advantage 21.42 to 21.53 dB (a tenth of the margin is 0.14), current ratio 0.9977 to 0.9975; 3e-4 gave 21.49 dB | yes |
+| trtol 7 to 20 and to 50 at reltol 1e-4 | psrr, one sample at tt and ss_cold | 61.08 to 60.04 and 61.78 dB at tt, 55.52 to 55.58 and 57.57 dB at ss_cold; 1.4 and 1.7 times faster, less than reltol 1e-3 | no |
+| reltol 3e-3 | function, three corners | every run stopped with a time step too small | no |
+| reltol 1e-4 to 1e-3 | gain, three corners | memory_pct 0.22 to 0.24, 1.06 to 1.15 and 0.09 to 0.13%, gate step 27.3 to 28.7 mV at tt | no |
 
 A tighter step (reltol 7e-5) on the psrr bench moved the two tt samples by -0.9 and -1.1 dB and
 made the operating point fail for one ss_cold sample, so a psrr figure at reltol 1e-4 carries
 about a decibel of numerical error of its own.
 
 The times are read from the run folders' file times and are approximate.
+
 
 ## Layout of the core
 
