@@ -9,7 +9,6 @@ hand. It needs matplotlib, which CI does not install.
 """
 import glob
 import os
-import re
 import sys
 
 import matplotlib
@@ -24,18 +23,10 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import godfia  # noqa: E402
 import model as model_bench  # noqa: E402
 import sampled  # noqa: E402
+from datasheet_figures import printed  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE = (5.5, 3.4)
-
-
-def printed(path, name):
-    """A figure that a run printed as "name = value"."""
-    with open(path) as handle:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)$", handle.read(), re.MULTILINE)
-    if len(found) != 1:
-        raise SystemExit(f"datasheet_plots: {name} is not printed once in {path}")
-    return float(found[0])
 
 
 def save(figure, folder, name):
