@@ -621,8 +621,9 @@ def bench_mode_change(columns, first=MODE_FIRST):
     corrupted = 0
     worst = (0.0, -1)
     late = 0
-    before = (0.0, requested_state(columns, cycles[0]["rise"] - 1e-9, supply),
-              requested_state(columns, cycles[0]["rise"] - 1e-9, supply))
+    start = requested_state(columns, cycles[0]["rise"] - 1e-9, supply)
+    before = (0.0, start, start)
+    rises = np.array([c["rise"] for c in cycles])
     for index, (instant, old, new) in enumerate([before] + changes):
         later = changes[index][0] if index < len(changes) else np.inf
         members = [i for i, c in enumerate(cycles)
@@ -647,7 +648,6 @@ def bench_mode_change(columns, first=MODE_FIRST):
         corrupted += len(bad)
         if index == 0:
             continue
-        rises = np.array([c["rise"] for c in cycles])
         nearest = rises[np.argmin(np.abs(rises - instant))]
         following = rises[rises > instant]
         taken = [numbers[i] for i, label in zip(members, labels) if label == "new"]
