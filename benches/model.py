@@ -112,8 +112,7 @@ def reservoir_swing(columns):
 
 def figures(columns):
     gains_db = setting_gains(columns)
-    error_db, model_db = godfia.gain_error_db(gains_db)
-    scale, time_capacitance = godfia.fit_gain(gains_db)
+    error_db, model_db, (scale, time_capacitance) = godfia.gain_error_db(gains_db)
     inputs, outputs = transfer_points(columns)
     coefficients = godfia.fit_transfer(inputs, outputs)
     swing = reservoir_swing(columns)

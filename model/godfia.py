@@ -73,11 +73,13 @@ def fit_gain(gains_db, capacitances=None):
 
 
 def gain_error_db(gains_db, capacitances=None):
-    """Largest difference between the fitted model and the measured gains, in dB."""
+    """Largest difference between the fitted model and the measured gains, in dB, with the
+    model's gains and its fitted scale and time capacitance."""
     capacitances = reservoirs() if capacitances is None else np.asarray(capacitances, dtype=float)
     scale, time_capacitance = fit_gain(gains_db, capacitances)
     model_db = 20 * np.log10(gain(capacitances, scale, time_capacitance))
-    return float(np.max(np.abs(model_db - np.asarray(gains_db)))), model_db
+    error = float(np.max(np.abs(model_db - np.asarray(gains_db))))
+    return error, model_db, (scale, time_capacitance)
 
 
 # transfer curve

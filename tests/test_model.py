@@ -41,7 +41,7 @@ def test_fit_recovers_the_parameters():
     scale, time_capacitance = godfia.fit_gain(gains_db)
     assert scale == pytest.approx(1.2e13, rel=1e-5)
     assert time_capacitance == pytest.approx(1.4e-12, rel=1e-5)
-    error, _ = godfia.gain_error_db(gains_db)
+    error, _, _ = godfia.gain_error_db(gains_db)
     assert error < 1e-6
 
 
@@ -49,7 +49,7 @@ def test_fit_recovers_the_parameters():
 def test_gain_error_sees_one_setting_off(setting):
     gains_db = 20 * np.log10(godfia.gain(godfia.reservoirs(), 1.2e13, 1.4e-12))
     gains_db[setting] += 3.0
-    error, _ = godfia.gain_error_db(gains_db)
+    error, _, _ = godfia.gain_error_db(gains_db)
     assert 1.0 < error < 3.0
 
 
