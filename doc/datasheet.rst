@@ -287,7 +287,8 @@ with noise from a tone of about 13.5 mV.
 Gain settings
 -------------
 
-Gain of each setting, from held input levels of +15 and -15 mV (the gain bench, extracted), and
+Gain of each setting, from held input levels of +15 and -15 mV (the gain bench, extracted, in the
+clean-clone ``.ci/run`` on 630291a), and
 the model fitted to the model bench's own runs at the same corner.
 
 .. list-table::
@@ -356,7 +357,7 @@ gain. Input-referred, differential, maximum gain, tt:
    :header-rows: 1
 
    * - Term
-     - Noise bench
+     - Noise bench (630291a, extracted)
      - Model
      - Budget of the plan
    * - Gate charge at the fall of phi1e
@@ -449,7 +450,8 @@ Eight samples give only a rough spread. The mean includes the offset of the nomi
 Against a plain inverter amplifier
 ----------------------------------
 
-The se_psrr bench puts godfia and a plain inverter amplifier on one rail with 20 mV of 1 MHz
+The se_psrr bench (extracted, in the clean-clone ``.ci/run`` on 630291a) puts godfia and a plain
+inverter amplifier on one rail with 20 mV of 1 MHz
 ripple. The peer is a pseudo-differential pair of CMOS inverters at the core's channel length,
 AC coupled, self-biased through a long feedback device and sized to draw the same average supply
 current as godfia (the ratio is 0.997 at tt). Each amplifier drives the same SAR network. The
