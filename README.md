@@ -92,7 +92,9 @@ the script and everything it ran) for a wall time of 29 minutes on 8 cores, with
 running on the machine. An earlier clean-clone run on de91556, before the noise bench, printed
 184.6 CPU-minutes for 37 minutes while other simulations shared the machine, and gave the same
 figures for every other row. The plan's budget once the noise, model, logic and flow benches are
-in is 200 CPU-minutes, which this run meets. The budget of 150 CPU-minutes for the circuit before
+in is 200 CPU-minutes, which this run meets. A later clean-clone run on aecc914, with the same
+benches and only code-tidying and text changes, printed 206.8 CPU-minutes, so the run-to-run
+spread crosses that budget. The budget of 150 CPU-minutes for the circuit before
 those benches is not met. The run folders add up to 154 minutes, of which the benches that
 existed before them take 143, and the two planted faults that rerun those benches (steering on
 cmloop, start-up device on startup) add about 9, so that circuit alone would come to about
