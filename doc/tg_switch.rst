@@ -97,16 +97,20 @@ Voltage ratings
 ---------------
 
 In tg_switch no two terminals of a device are ever more than vdd apart.
-In boot_switch every gate-source, gate-drain and drain-source voltage stays
-within vdd in steady state, including M7, whose source ``stack`` is held at
-vdd by M11 while the switch is on. The usual bootstrap exception applies to
-the bulk. While on, the gate reaches ``a`` plus the bootstrap voltage
-(2.4 V at ff_hot with ``a`` at vdd), so M1, M5 and M9 see up to 2.4 V from
-gate to bulk and M7 sees the same from drain to bulk. Across the gate oxide
-of M1, M5 and M9 the stress stays at the bootstrap voltage because their
-channels sit at ``a``. The n-wells of M3 and M4 are tied to ``top``, which
-follows the gate, so their well to substrate junction is reverse biased by
-up to 2.4 V at ff_hot.
+In boot_switch every gate-source and gate-drain voltage, and every
+drain-source voltage except that of M2, stays within vdd in steady state,
+including M7, whose source ``stack`` is held at vdd by M11 while the switch
+is on. M2's source ``bot2`` floats while the switch is on, because M2 and
+M12 are both off, and the falls of enb and of its delayed copy ``enbd``
+couple it below vss. With ``a`` near vdd, M2 therefore holds more than vdd
+from drain (``bottom``, lifted to ``a``) to source for the whole on phase.
+The usual bootstrap exception applies to the bulk. While on, the gate
+reaches ``a`` plus the bootstrap voltage (2.4 V at ff_hot with ``a`` at
+vdd), so M1, M5 and M9 see up to 2.4 V from gate to bulk and M7 sees the
+same from drain to bulk. Across the gate oxide of M1, M5 and M9 the stress
+stays at the bootstrap voltage because their channels sit at ``a``. The
+n-wells of M3 and M4 are tied to ``top``, which follows the gate, so their
+well to substrate junction is reverse biased by up to 2.4 V at ff_hot.
 
 Limits
 ------

@@ -58,7 +58,7 @@ as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 T {holds stack at vdd while on so\nM7 never sees more than vdd, minimum} 1060 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 400 0 0 {name=C1 model=cap_cmim w=\{sqrt(14p+9u*w)\} l=\{sqrt(14p+9u*w)\} m=1 spiceprefix=X}
 T {bootstrap capacitor, 21 fF plus 13.5 fF per um of w,\nso the gate sits 0.95 V above a at ss_cold\n(1.19 V at ff_hot, never above vdd)} 1410 350 0 0 0.18 0.18 {}
-T {Bootstrap exception: while on, the gate reaches a + 1.19 V (2.4 V at ff_hot), so M1, M5 and M9 see up to 2.4 V\nfrom gate to bulk and M7 the same from drain to bulk. Every gate-source, gate-drain and drain-source voltage\nstays within vdd. The n-wells of M3 and M4 sit on top, which follows the gate.} 0 560 0 0 0.2 0.2 {}
+T {Bootstrap exception: while on, the gate reaches a + 1.19 V (2.4 V at ff_hot), so M1, M5 and M9 see up to 2.4 V\nfrom gate to bulk and M7 the same from drain to bulk. Every gate-source and gate-drain voltage stays within vdd,\nand every drain-source voltage but M2's: bot2 floats below vss while on, so with a near vdd M2 holds more than vdd.\nThe n-wells of M3 and M4 sit on top, which follows the gate.} 0 560 0 0 0.2 0.2 {}
 T {The .param line in the spice attribute gives the default of w.\nThe top-level netlister writes no parameters on the .subckt line,\nand ngspice lets an instance line override this .param value.} 0 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l2 sig_type=std_logic lab=gate}
