@@ -98,9 +98,12 @@ spread crosses that budget. The budget of 150 CPU-minutes for the circuit before
 those benches is not met. The run folders add up to 154 minutes, of which the benches that
 existed before them take 143, and the two planted faults that rerun those benches (steering on
 cmloop, start-up device on startup) add about 9, so that circuit alone would come to about
-152 minutes with the netlists, layout and tests. A 2-core machine would need about 85 minutes
-for the whole run. The table gives each bench's
-runs as wall time per run with eight runs in parallel on 8 cores.
+152 minutes with the netlists, layout and tests. Two clean-clone runs on 4f254a2, side by side
+with an empty HOME, measured the 2-core time: the one held to two cores by `taskset -c 0,1`
+printed 167.1 CPU-minutes for 86 minutes of wall time, and the one on the other six cores
+printed 169.2 CPU-minutes for 37 minutes. Both ended with fia_core at SIGNOFF PASS and godfia
+OPEN at 22 of 26 spec items with faults 4 of 4. The table gives each bench's runs as wall time
+per run with eight runs in parallel on 8 cores.
 
 | Bench | Runs | Cycles per run | reltol | Print step | Longest run | All runs | Seconds per cycle |
 |---|---|---|---|---|---|---|---|
